@@ -1,0 +1,22 @@
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+
+.PHONY: all signoff pytest test clean
+
+all: rtl
+
+include mk/rtl.mk
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test: pytest signoff
+
+clean:
+	rm -rf build

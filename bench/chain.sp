@@ -1,0 +1,11 @@
+coqdiv8 chain, 1.0 GHz at 600 mVpp, TEST low, SEL 00
+.param fin=1g vpk=0.3
+* Four output periods to settle, four to measure, and slack for the first edge.
+.param periods=10
+.include $ROOT/bench/chain.inc
+
+* POWER OVER FOUR WHOLE OUTPUT PERIODS
+* The window is fixed in time, so it spans four output periods at any phase once the ratio is 8.
+.meas tran charge integ i(vsupply) from='5*8/fin' to='9*8/fin'
+.meas tran power_mw param='-charge*vdd*fin/32*1e3'
+.end

@@ -1,0 +1,126 @@
+noise: additive phase-noise floor of the input path (estimate from .noise)
+.include $ROOT/spice/coqdiv8_inamp.sp
+.include $ROOT/spice/coqdiv8_core.sp
+
+vsupply vdd 0 {vdd}
+
+* INPUT PATH, 1 GHZ 600 MVPP
+* The 50 ohm source is noiseless because its noise belongs to the VCO and is
+* not added by the divider. The same path gives the amplifier its own bias
+* for the first .noise run.
+vrf rf_source 0 dc 0 ac 1 sin(0 0.3 1g)
+rsource rf_source rf_in 50 noisy=0
+xamp rf_in amp vdd 0 coqdiv8_inamp
+xcore amp d2 d4 d8 vdd 0 coqdiv8_core
+* LATCH START STATE
+* 1.5 V is high at every corner. A parameter here gives an .ic syntax error on
+* subcircuit nodes in ngspice.
+.ic v(xcore.xdiv1.m)=1.5 v(xcore.xdiv1.mb)=0 v(xcore.q1)=0 v(xcore.qb1)=1.5
+.ic v(xcore.xdiv2.m)=1.5 v(xcore.xdiv2.mb)=0 v(xcore.q2)=0 v(xcore.qb2)=1.5
+.ic v(xcore.xdiv3.m)=1.5 v(xcore.xdiv3.mb)=0 v(xcore.q3)=0 v(xcore.qb3)=1.5
+
+* SWITCHING POINTS
+* Each stage kind with its input tied to its output sits at its own trip point.
+xtripshared trip_shared trip_shared vdd 0 coqdiv8_clkgen_shared
+xtrippre trip_pre trip_pre vdd 0 coqdiv8_clkgen_pre
+xtripdrive trip_drive trip_drive vdd 0 coqdiv8_clkgen_drive
+
+* SHARED STAGE HELD, WHOLE CORE AS LOAD
+vholdshared hold_shared 0 dc 0.9 ac 1
+xsharedset hold_shared shared_d2 shared_d4 shared_d8 vdd 0 coqdiv8_core
+
+* PRE-DRIVER HELD
+vholdpre hold_pre 0 dc 0.9 ac 1
+xpreset hold_pre pre_n2 vdd 0 coqdiv8_clkgen_pre
+xpassset hold_pre pre_n2b vdd 0 coqdiv8_clkgen_pass
+xpredriveck pre_n2 pre_ck vdd 0 coqdiv8_clkgen_drive
+xpredriveckb pre_n2b pre_ckb vdd 0 coqdiv8_clkgen_drive
+xpreequalck pre_ckb pre_ck vdd 0 coqdiv8_clkgen_equal
+xpreequalckb pre_ck pre_ckb vdd 0 coqdiv8_clkgen_equal
+xprestage1 pre_ck pre_ckb pre_q1 pre_qb1 vdd 0 coqdiv8_div2
+xprerestore1 pre_q1 pre_qb1 pre_ck2 pre_ck2b vdd 0 coqdiv8_restore
+
+* OUTPUT PAIR HELD
+* The equaliser gates are held at the CK/CKB crossing voltage instead of
+* being cross-coupled, because the coupled pair can latch CK and CKB to the
+* rails at DC and the noise would then read near kT/C.
+vholddrive hold_drive 0 dc 0.9 ac 1
+vcross cross 0 dc 0.9
+xdrvck hold_drive drv_ck vdd 0 coqdiv8_clkgen_drive
+xdrvckb hold_drive drv_ckb vdd 0 coqdiv8_clkgen_drive
+xdrvequalck cross drv_ck vdd 0 coqdiv8_clkgen_equal
+xdrvequalckb cross drv_ckb vdd 0 coqdiv8_clkgen_equal
+xdrvstage1 drv_ck drv_ckb drv_q1 drv_qb1 vdd 0 coqdiv8_div2
+xdrvrestore1 drv_q1 drv_qb1 drv_ck2 drv_ck2b vdd 0 coqdiv8_restore
+
+.control
+set wr_singlescale
+set wr_vecnames
+* The noise vectors must be listed too, or .noise saves nothing.
+save amp xcore.xclkgen.n1 xcore.xclkgen.n2 xcore.ck xcore.ckb trip_shared trip_pre trip_drive
+save xsharedset.xclkgen.n1 pre_n2 drv_ck
+save onoise_spectrum inoise_spectrum onoise_total inoise_total onoise_total_r.xamp.xbias.xrf.rbody
+
+* TRIP POINTS
+op
+let trip_shared_v = v(trip_shared)
+let trip_pre_v = v(trip_pre)
+let trip_drive_v = v(trip_drive)
+
+* TRANSIENT OF THE WHOLE PATH
+tran 1p 12n 0 1p
+meas tran t_cross_a when v(xcore.ck)=v(xcore.ckb) cross=17
+meas tran t_cross_b when v(xcore.ck)=v(xcore.ckb) cross=18
+meas tran v_cross_a find v(xcore.ck) at=t_cross_a
+meas tran v_cross_b find v(xcore.ck) at=t_cross_b
+let cross_v = (v_cross_a + v_cross_b)/2
+linearize amp xcore.xclkgen.n1 xcore.xclkgen.n2 xcore.ck xcore.ckb
+let path_amp = v(amp)
+let path_n1 = v(xcore.xclkgen.n1)
+let path_n2 = v(xcore.xclkgen.n2)
+let path_ck = v(xcore.ck)
+let path_ckb = v(xcore.ckb)
+wrdata noise_tran.txt path_amp path_n1 path_n2 path_ck path_ckb
+
+* SWITCHING POINTS OF THE HELD STAGES
+* Each input is swept to find the level that puts the stage output at the
+* crossing voltage of that node, which is the trip point of the stage it
+* drives, or the CK/CKB crossing for the output pair.
+alter vcross dc = tran1.cross_v
+dc vholdshared 0.3 1.4 0.5m
+let shared_error = v(xsharedset.xclkgen.n1) - op1.trip_pre_v
+meas dc hold_shared_v when shared_error=0 cross=1
+alter vholdshared dc = hold_shared_v
+dc vholdpre 0.3 1.4 0.5m
+let pre_error = v(pre_n2) - op1.trip_drive_v
+meas dc hold_pre_v when pre_error=0 cross=1
+alter vholdpre dc = hold_pre_v
+dc vholddrive 0.3 1.4 0.5m
+let drive_error = v(drv_ck) - tran1.cross_v
+meas dc hold_drive_v when drive_error=0 cross=1
+alter vholddrive dc = hold_drive_v
+
+* OPERATING POINTS OF THE MEASURED NODES
+op
+let op_amp = v(amp)
+let op_n1 = v(xsharedset.xclkgen.n1)
+let op_n2 = v(pre_n2)
+let op_ck = v(drv_ck)
+print op1.trip_shared_v op1.trip_pre_v op1.trip_drive_v tran1.cross_v op_amp op_n1 op_n2 op_ck > noise_bias.txt
+
+* OUTPUT NOISE OF EACH STAGE, 10 MHZ TO 10 GHZ
+noise v(amp) vrf dec 50 10meg 10g 1
+print onoise_total onoise_total_r.xamp.xbias.xrf.rbody > noise_rf.txt
+setplot previous
+wrdata noise_amp.txt onoise_spectrum
+noise v(xsharedset.xclkgen.n1) vholdshared dec 50 10meg 10g
+setplot previous
+wrdata noise_n1.txt onoise_spectrum
+noise v(pre_n2) vholdpre dec 50 10meg 10g
+setplot previous
+wrdata noise_n2.txt onoise_spectrum
+noise v(drv_ck) vholddrive dec 50 10meg 10g
+setplot previous
+wrdata noise_ck.txt onoise_spectrum
+.endc
+.end

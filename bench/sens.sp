@@ -1,0 +1,6 @@
+coqdiv8 sensitivity, 0.9 GHz at 250 mVpp
+.param fin=0.9g vpk=0.125
+* Four output periods to settle, four to measure, and slack for the first edge.
+.param periods=10
+.include $ROOT/bench/chain.inc
+.end

@@ -1,0 +1,36 @@
+coqdiv8 divider start-up from a supply ramp, 1.0 GHz at 600 mVpp, seeded noise
+.param fin=1g vpk=0.3
+
+* SUPPLY RAMP, 50 NS
+vsupply vdd 0 pwl(0 0 50n {vdd})
+vloadsupply vddl 0 pwl(0 0 50n {vdd})
+
+* TEST LOW
+vtest test_source 0 0
+rtest test_source test 1k
+
+.include $ROOT/bench/macro.inc
+
+* LATCH NOISE
+* There is no .ic, so a noiseless run could keep each symmetric stage balanced.
+* The current noise of a latch node was taken from .noise of one latch with ck
+* at vdd and d=db=0.9 V, both outputs balanced at 0.43 V (tt), with a test
+* current source on q as the noise input. The input-referred noise current,
+* integrated from 1 MHz to 10 GHz, is 0.84 uA rms. A gaussian trrandom current
+* of that sigma, redrawn every 50 ps, has about the same 10 GHz bandwidth. One
+* source sits on the master output m of each stage and draws from the run seed.
+.param inoise_rms=0.84u
+inoise1 0 xdut.xcore.xdiv1.m trrandom(2 50p 0 {inoise_rms} 0)
+inoise2 0 xdut.xcore.xdiv2.m trrandom(2 50p 0 {inoise_rms} 0)
+inoise3 0 xdut.xcore.xdiv3.m trrandom(2 50p 0 {inoise_rms} 0)
+
+* RUN LENGTH
+* Four output periods after 1 us and one more for the last crossing.
+.tran 20p 1.05u 0 20p
+.save v(div_out)
+
+* DIVIDE RATIO FROM 90 % RISING CROSSINGS AFTER 1 US
+.meas tran t_first when v(div_out)='0.9*vdd' rise=1 td=1u
+.meas tran t_last when v(div_out)='0.9*vdd' rise=5 td=1u
+.meas tran ratio param='(t_last-t_first)/4*fin'
+.end

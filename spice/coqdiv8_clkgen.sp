@@ -1,0 +1,51 @@
+.subckt coqdiv8_clkgen_inv a y vdd vss wn=1 wp=2
+xmn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
+xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
+.ends coqdiv8_clkgen_inv
+
+* STAGES
+* Each stage carries the estimated wire load of its output net, so the noise
+* testbench sees the same loads when it builds single stages.
+.subckt coqdiv8_clkgen_shared a y vdd vss
+xinv a y vdd vss coqdiv8_clkgen_inv wn=3 wp=6  ; 2:1 as the amplifier, so its trip point matches the amplifier bias
+cwy y vss 2f   ; estimated wire load
+.ends coqdiv8_clkgen_shared
+
+.subckt coqdiv8_clkgen_pre a y vdd vss
+xinv a y vdd vss coqdiv8_clkgen_inv wn=3 wp=8  ; wider PMOS delays the CK rise to match the CKB fall at ss_cold
+cwy y vss 1f   ; estimated wire load
+.ends coqdiv8_clkgen_pre
+
+* Always-on transmission gate in place of the pre-driver's delay
+.subckt coqdiv8_clkgen_pass a y vdd vss
+xmn a vdd y vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; sized for equal CK and CKB delay at tt and ss_cold
+xmp a vss y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 2:1 like the inverters, so both edges pass alike
+cwy y vss 1f   ; estimated wire load
+.ends coqdiv8_clkgen_pass
+
+* The latches of stage 1 take their regeneration current from CK and CKB,
+* so the drivers are sized as that supply.
+.subckt coqdiv8_clkgen_drive a y vdd vss
+xinv a y vdd vss coqdiv8_clkgen_inv wn=5 wp=10  ; slew at the CK/CKB crossing sets its jitter share
+cwy y vss 5f   ; estimated wire load
+.ends coqdiv8_clkgen_drive
+
+.subckt coqdiv8_clkgen_equal a y vdd vss
+xinv a y vdd vss coqdiv8_clkgen_inv wn=0.5 wp=1  ; a tenth of the driver, trims skew without holding the edges back
+.ends coqdiv8_clkgen_equal
+
+.subckt coqdiv8_clkgen amp ck ckb vdd vss
+xshared amp n1 vdd vss coqdiv8_clkgen_shared
+
+* CK PATH
+xpre n1 n2 vdd vss coqdiv8_clkgen_pre
+xdriveck n2 ck vdd vss coqdiv8_clkgen_drive
+
+* CKB PATH
+xpass n1 n2b vdd vss coqdiv8_clkgen_pass
+xdriveckb n2b ckb vdd vss coqdiv8_clkgen_drive
+
+* PHASE EQUALISER
+xequalck ckb ck vdd vss coqdiv8_clkgen_equal
+xequalckb ck ckb vdd vss coqdiv8_clkgen_equal
+.ends coqdiv8_clkgen

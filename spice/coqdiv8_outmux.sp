@@ -1,0 +1,36 @@
+.subckt coqdiv8_outmux d2 d4 d8 sel0 sel1 test div_out cnt_clk vdd vss
+
+* SELECT DECODE
+xsel0b sel0 vss vss vdd vdd sel0b sky130_fd_sc_hd__inv_1
+xsel1b sel1 vss vss vdd vdd sel1b sky130_fd_sc_hd__inv_1
+xen2b sel1b sel0 vss vss vdd vdd en2b sky130_fd_sc_hd__nand2_1
+xen4b sel1 sel0b vss vss vdd vdd en4b sky130_fd_sc_hd__nand2_1
+xen8b en2b en4b vss vss vdd vdd en8b sky130_fd_sc_hd__nand2_1
+xen2 en2b vss vss vdd vdd en2 sky130_fd_sc_hd__inv_1
+xen4 en4b vss vss vdd vdd en4 sky130_fd_sc_hd__inv_1
+xen8 en8b vss vss vdd vdd en8 sky130_fd_sc_hd__inv_1
+
+* TAP BUFFERS
+* One small gate on each tap, so the restorers see the same light load whatever is selected.
+xbuf2 d2 vss vss vdd vdd d2b sky130_fd_sc_hd__inv_1
+xbuf4 d4 vss vss vdd vdd d4b sky130_fd_sc_hd__inv_1
+xbuf8 d8 vss vss vdd vdd d8b sky130_fd_sc_hd__inv_1
+
+* TRANSMISSION GATES
+xmn2 d2b en2 mux vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; same as the inv_1 pull-down ahead of it
+xmp2 d2b en2b mux vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the inv_1 pull-up, for even edges
+xmn4 d4b en4 mux vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; same as the inv_1 pull-down ahead of it
+xmp4 d4b en4b mux vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the inv_1 pull-up, for even edges
+xmn8 d8b en8 mux vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; same as the inv_1 pull-down ahead of it
+xmp8 d8b en8b mux vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the inv_1 pull-up, for even edges
+cwmux mux vss 2f  ; estimated wire load
+
+* OUTPUT DRIVER
+xdrive mux vss vss vdd vdd div_out sky130_fd_sc_hd__inv_2
+cwout div_out vss 10f  ; estimated wire load
+
+* COUNTER CLOCK GATE
+xtestb test vss vss vdd vdd testb sky130_fd_sc_hd__inv_1
+xgate d8b testb vss vss vdd vdd cnt_clk sky130_fd_sc_hd__nor2_1
+cwcnt cnt_clk vss 5f  ; estimated wire load
+.ends coqdiv8_outmux
