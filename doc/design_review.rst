@@ -68,12 +68,16 @@ added R8. The table keeps each finding with the test or run that now covers it.
      - minor
      - The model bench brackets and bisects in six runs a corner, and faults aim at short
        benches.
-     - CI wall time, recorded in the README.
+     - CI wall time, recorded in the README (3.5 minutes on 8 cores for the first cut, which has
+       no model bench and no faults yet).
    * - R8
      - The equaliser cross-couples CK and CKB. With the output inverters' inputs held at their
        switching points at gain A, the midpoint is stable only for an equaliser ratio
        k < (1+k)/A. Past that the .noise operating point latches to the rails, the stage reads
-       about kT/C instead of kT A/C, and a floor that misses can print as met.
+       about kT/C instead of kT A/C, and a floor that misses can print as met. The case held for
+       the plan. With the first-cut sizes (k = 0.125) a scratch .op of the plain cross-coupled
+       set-up at tt found CK = CKB = 0.867 V from a symmetric start, but a small nodeset moved
+       it to 1.26 V and 0.42 V, so the midpoint is not stable.
      - serious
      - The noise bench drives the equaliser gates from DC sources at the crossing voltage,
        keeping every load, and fails when any measured node sits away from its crossing voltage.

@@ -27,41 +27,45 @@ RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV
 
 ## Results
 
-All figures below are from the schematic (transistors with estimated wire loads), made by
-`signoff sim signoff/coqdiv8.toml BENCH --corner CORNER` for each bench and corner. The core is not
-drawn yet, so no figure is from an extracted layout, and the model does not exist yet. Corners are
-tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives low) and ff_hot (1.98 V, 85 C, passives high).
+All figures below are from the schematic (transistors with estimated wire loads), made by one
+`signoff run signoff/coqdiv8.toml` in CI on a clean clone of this revision, which ended SIGNOFF
+OPEN. The core is not drawn yet, so no figure is from an extracted layout, and the model does not
+exist yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives low) and ff_hot
+(1.98 V, 85 C, passives high).
 
 | row | bench | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|---|
 | function_tt, divide by 8 at 1.0 GHz, 600 mVpp | chain | 7.99 to 8.01 | 8.0007 | | | met, schematic |
-| divide_1g0, the same at every corner | chain | 7.99 to 8.01 | 8.0007 | 8.0023 | 8.0009 | met on the schematic, extracted core pending |
-| divide_0g9_250mv | sens | 7.99 to 8.01 | 7.9992 | 7.9989 | 8.0002 | met, schematic |
-| divide_200m_hold | hold | 7.99 to 8.01 | 8.0003 | 8.0003 | 8.0003 | met, schematic |
+| divide_1g0, the same at every corner | chain | 7.99 to 8.01 | 8.0007 | 8.0018 | 8.0010 | met on the schematic, extracted core pending |
+| divide_0g9_250mv | sens | 7.99 to 8.01 | 8.0006 | 8.0000 | 8.0004 | met, schematic |
+| divide_200m_hold | hold | 7.99 to 8.01 | 8.0002 | 8.0003 | 8.0003 | met, schematic |
 | hold margin of stage 3 (printed) | hold | | 661 mV | 854 mV | 474 mV | schematic |
-| duty_cycle | duty | 45 to 55 % | 51.35 % | 52.89 % | 50.90 % | met, schematic |
-| duty_cycle_mismatch, 10 samples | duty | 45 to 55 % | 51.14 to 51.69 % | 52.42 to 53.68 % | 50.77 to 51.07 % | met, schematic |
-| power at 1.0 GHz, TEST low | chain | 3.0 mW at tt | 1.22 mW | (0.73 mW) | (3.00 mW) | met, schematic |
+| duty_cycle | duty | 45 to 55 % | 51.35 % | 52.91 % | 50.90 % | met, schematic |
+| duty_cycle_mismatch, 10 samples | duty | 45 to 55 % | 51.13 to 51.71 % | 52.44 to 53.68 % | 50.77 to 51.04 % | met, schematic |
+| power at 1.0 GHz, TEST low | chain | 3.0 mW at tt | 1.33 mW | (0.78 mW) | (3.35 mW) | met, schematic |
 | noise_floor, estimate from .noise | noise | -150 dBc/Hz | -152.12 | -150.13 | | met, schematic |
 | noise_bias_offset (own row) | noise | 50 mV | 10.0 mV | 9.5 mV | | met, schematic |
-| test_count, counter co-simulated | selftest | 17 to 19 | 18, PASS 1 | | | met, schematic |
+| test_count, counter co-simulated | selftest | 17 to 19 | 18 | | | met, schematic |
+| test_known_outputs (own row) | selftest | 0 | 0 | | | met, schematic |
 | highpass_corner | inamp_ac | 20 MHz | 10.10 MHz | 12.93 MHz | 5.18 MHz | met, schematic |
 | low-frequency gain A (printed) | inamp_ac | | 11.33 | 11.25 | 7.41 | schematic |
-| gain at 0.9 GHz (printed) | inamp_ac | 4 at ss_cold | 10.28 | 4.51 | 7.07 | schematic |
+| gain at 0.9 GHz (printed) | inamp_ac | | 10.28 | 4.50 | 7.07 | schematic |
 | inamp_stability, phase margin | inamp_loop | 45 deg | 95.2 deg | 91.7 deg | 97.9 deg | met, schematic |
 | inamp_startup, bias within 10 mV | inamp_start | 1000 ns | 92 ns | 55 ns | 171 ns | met, schematic |
 | divider_startup (own row), ratio after 1 us | startup | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | met, schematic |
-| divide_1g6 (stretch) | fast | 7.99 to 8.01 | 8.0007 | | | met on the schematic, extracted core pending |
+| divide_1g6 (stretch) | fast | 7.99 to 8.01 | 8.0006 | | | met on the schematic, extracted core pending |
 | noise_floor_stretch (stretch) | noise | -155 dBc/Hz | -152.12 | -150.13 | | missed, schematic |
 | model_fmax | model | 10 % | | | | not built |
-| logic_bench, logic_reset, flow rows | | | | | | not built |
+| logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | | not built |
 
 Power at ss_cold and ff_hot is printed for information only, because the specification sets the
-power row at tt. The noise floor at ss_cold meets its limit by 0.13 dB. The split of the
--150.13 dBc/Hz at ss_cold is 104.7 fs for the amplifier and 63.1, 70.0 and 69.0 fs for the three
-clock generator stages (noise bench, schematic, an estimate).
+power row at tt. Most of the 3.35 mW at ff_hot is the class-A input amplifier. The noise floor at
+ss_cold meets its limit by 0.13 dB. Its split there is 104.7 fs for the amplifier and 63.1, 70.0
+and 69.0 fs for the shared, pre-driver and driver stages of the clock generator, 156.9 fs in all
+(an estimate from .noise, same run).
 
-Items that are not built or not met stand in signoff/pending, which CI prints.
+Items that are not built or not met stand in signoff/pending, which CI prints. The whole CI run
+took 3.5 minutes of wall time on 8 cores, with the sign-off's spec check at 199 s.
 
 ## Commands
 

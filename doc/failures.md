@@ -1,7 +1,8 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix that went in. All were
-seen in schematic simulations at the corner named.
+Each entry is a failure met while designing, with its cause and the fix that went in. The figures
+come from scratch ngspice runs of the schematic (single blocks or the whole chain) at the corner
+named, made while the first cut was designed.
 
 ## Stage 2 stuck while stage 1 divided (tt)
 The first restorer left a gap between ck2 and ck2b, and during the gap the latch data collapsed to
