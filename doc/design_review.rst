@@ -76,7 +76,7 @@ added R8. The table keeps each finding with the test or run that now covers it.
        k < (1+k)/A. Past that the .noise operating point latches to the rails, the stage reads
        about kT/C instead of kT A/C, and a floor that misses can print as met. The case held for
        the plan. With the first-cut sizes (k = 0.125) a scratch .op of the plain cross-coupled
-       set-up at tt found CK = CKB = 0.867 V from a symmetric start, but a small nodeset moved
+       set-up on the schematic at tt found CK = CKB = 0.867 V from a symmetric start, but a small nodeset moved
        it to 1.26 V and 0.42 V, so the midpoint is not stable.
      - serious
      - The noise bench drives the equaliser gates from DC sources at the crossing voltage,

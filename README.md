@@ -28,8 +28,8 @@ RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV
 ## Results
 
 All figures below are from the schematic (transistors with estimated wire loads), made by one
-`signoff run signoff/coqdiv8.toml` in CI on a clean clone of this revision, which ended SIGNOFF
-OPEN. The core is not drawn yet, so no figure is from an extracted layout, and the model does not
+`signoff run signoff/coqdiv8.toml` in CI on a clean clone of commit d08022b, which ended SIGNOFF
+OPEN. Later commits changed only the README and doc/. The core is not drawn yet, so no figure is from an extracted layout, and the model does not
 exist yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives low) and ff_hot
 (1.98 V, 85 C, passives high).
 
@@ -59,7 +59,7 @@ exist yet. Corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, passives low) a
 | logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | | not built |
 
 Power at ss_cold and ff_hot is printed for information only, because the specification sets the
-power row at tt. Most of the 3.35 mW at ff_hot is the class-A input amplifier. The noise floor at
+power row at tt. The split of the 3.35 mW at ff_hot among the blocks was not measured. The noise floor at
 ss_cold meets its limit by 0.13 dB. Its split there is 104.7 fs for the amplifier and 63.1, 70.0
 and 69.0 fs for the shared, pre-driver and driver stages of the clock generator, 156.9 fs in all
 (an estimate from .noise, same run).
