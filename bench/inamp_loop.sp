@@ -18,6 +18,7 @@ xinv fwd amp vdd 0 coqdiv8_inamp_inv
 
 * CORE AS LOAD
 xcore amp d2 d4 d8 vdd 0 coqdiv8_core
+cwamp amp 0 8f  ; estimated wire from the amplifier to the core
 
 .control
 save ret fwd vinj#branch

@@ -12,12 +12,18 @@ vrf rf_source 0 dc 0 ac 1 sin(0 0.3 1g)
 rsource rf_source rf_in 50 noisy=0
 xamp rf_in amp vdd 0 coqdiv8_inamp
 xcore amp d2 d4 d8 vdd 0 coqdiv8_core
+cwamp amp 0 8f  ; estimated wire from the amplifier to the core
 * LATCH START STATE
 * 1.5 V is high at every corner. A parameter here gives an .ic syntax error on
 * subcircuit nodes in ngspice.
 .ic v(xcore.xdiv1.m)=1.5 v(xcore.xdiv1.mb)=0 v(xcore.q1)=0 v(xcore.qb1)=1.5
 .ic v(xcore.xdiv2.m)=1.5 v(xcore.xdiv2.mb)=0 v(xcore.q2)=0 v(xcore.qb2)=1.5
 .ic v(xcore.xdiv3.m)=1.5 v(xcore.xdiv3.mb)=0 v(xcore.q3)=0 v(xcore.qb3)=1.5
+
+* WIRES OF THE HELD STAGES
+* The held stages are built from the schematic blocks, which carry no wires,
+* so their output nets get the wiring capacitance of the same nets in the core.
+.param wire_n2=1f wire_n2b=1f wire_ck=5f wire_ckb=5f
 
 * SWITCHING POINTS
 * Each stage kind with its input tied to its output sits at its own trip point.
@@ -39,6 +45,10 @@ xpreequalck pre_ckb pre_ck vdd 0 coqdiv8_clkgen_equal
 xpreequalckb pre_ck pre_ckb vdd 0 coqdiv8_clkgen_equal
 xprestage1 pre_ck pre_ckb pre_q1 pre_qb1 vdd 0 coqdiv8_div2
 xprerestore1 pre_q1 pre_qb1 pre_ck2 pre_ck2b vdd 0 coqdiv8_restore
+cpren2 pre_n2 0 {wire_n2}
+cpren2b pre_n2b 0 {wire_n2b}
+cpreck pre_ck 0 {wire_ck}
+cpreckb pre_ckb 0 {wire_ckb}
 
 * OUTPUT PAIR HELD
 * The equaliser gates are held at the CK/CKB crossing voltage instead of
@@ -52,6 +62,8 @@ xdrvequalck cross drv_ck vdd 0 coqdiv8_clkgen_equal
 xdrvequalckb cross drv_ckb vdd 0 coqdiv8_clkgen_equal
 xdrvstage1 drv_ck drv_ckb drv_q1 drv_qb1 vdd 0 coqdiv8_div2
 xdrvrestore1 drv_q1 drv_qb1 drv_ck2 drv_ck2b vdd 0 coqdiv8_restore
+cdrvck drv_ck 0 {wire_ck}
+cdrvckb drv_ckb 0 {wire_ckb}
 
 .control
 set wr_singlescale

@@ -4,34 +4,30 @@ xmp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 .ends coqdiv8_clkgen_inv
 
 * STAGES
-* Each stage carries the estimated wire load of its output net, so the noise
-* testbench sees the same loads when it builds single stages.
+* Every stage is 2.1 times the first cut's, with the amplifier, for the noise
+* floor at ss_hot. Fingers of 1.05 and 2.1 um make up every width.
 .subckt coqdiv8_clkgen_shared a y vdd vss
-xinv a y vdd vss coqdiv8_clkgen_inv wn=3 wp=6  ; 2:1 as the amplifier, so its trip point matches the amplifier bias
-cwy y vss 2f   ; estimated wire load
+xinv a y vdd vss coqdiv8_clkgen_inv wn=6.3 wp=12.6  ; same ratio as the amplifier, so its trip point matches the amplifier bias
 .ends coqdiv8_clkgen_shared
 
 .subckt coqdiv8_clkgen_pre a y vdd vss
-xinv a y vdd vss coqdiv8_clkgen_inv wn=3 wp=8  ; wider PMOS delays the CK rise to match the CKB fall at ss_cold
-cwy y vss 1f   ; estimated wire load
+xinv a y vdd vss coqdiv8_clkgen_inv wn=6.3 wp=16.8  ; wider PMOS delays the CK rise to match the CKB fall at ss_cold
 .ends coqdiv8_clkgen_pre
 
 * Always-on transmission gate in place of the pre-driver's delay
 .subckt coqdiv8_clkgen_pass a y vdd vss
-xmn a vdd y vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58   ; sized for equal CK and CKB delay at tt and ss_cold
-xmp a vss y vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 2:1 like the inverters, so both edges pass alike
-cwy y vss 1f   ; estimated wire load
+xmn a vdd y vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=1.827 as=1.827 pd=13.18 ps=13.18   ; equal CK and CKB delay at tt and ss_cold
+xmp a vss y vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.654 as=3.654 pd=25.78 ps=25.78
 .ends coqdiv8_clkgen_pass
 
 * The latches of stage 1 take their regeneration current from CK and CKB,
 * so the drivers are sized as that supply.
 .subckt coqdiv8_clkgen_drive a y vdd vss
-xinv a y vdd vss coqdiv8_clkgen_inv wn=5 wp=10  ; slew at the CK/CKB crossing sets its jitter share
-cwy y vss 5f   ; estimated wire load
+xinv a y vdd vss coqdiv8_clkgen_inv wn=10.5 wp=21
 .ends coqdiv8_clkgen_drive
 
 .subckt coqdiv8_clkgen_equal a y vdd vss
-xinv a y vdd vss coqdiv8_clkgen_inv wn=0.5 wp=1  ; a tenth of the driver, trims skew without holding the edges back
+xinv a y vdd vss coqdiv8_clkgen_inv wn=1.05 wp=2.1  ; a tenth of the driver, trims skew without holding the edges back
 .ends coqdiv8_clkgen_equal
 
 .subckt coqdiv8_clkgen amp ck ckb vdd vss

@@ -21,21 +21,12 @@ xrestore3 q3 qb3 d8 d8b vdd vss coqdiv8_restore
 * OBSERVATION TAPS
 * Each clock phase gets one tap inverter, the unused one as a dummy, so the
 * two phases of ck2 and ck4 see equal loads.
-xmtap2n d2 ck2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, drives the output select only
-xmtap2p d2 ck2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum, drives the output select only
-xmdum2n d2b ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; matches the tap load
-xmdum2p d2b ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; matches the tap load
-xmtap4n d4 ck4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; minimum, drives the output select only
-xmtap4p d4 ck4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; minimum, drives the output select only
-xmdum4n d4b ck4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; matches the tap load
-xmdum4p d4b ck4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; matches the tap load
-
-* WIRES
-cwck2 ck2 vss 4f    ; estimated wire load
-cwck2b ck2b vss 4f  ; estimated wire load
-cwck4 ck4 vss 4f    ; estimated wire load
-cwck4b ck4b vss 4f  ; estimated wire load
-cwd2 d2 vss 3f      ; estimated wire load
-cwd4 d4 vss 3f      ; estimated wire load
-cwd8 d8 vss 3f      ; estimated wire load
+xmtap2n d2 ck2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtap2p d2 ck2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdum2n d2b ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdum2p d2b ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmtap4n d4 ck4b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmtap4p d4 ck4b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmdum4n d4b ck4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmdum4p d4b ck4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends coqdiv8_core

@@ -1,11 +1,12 @@
 * Two fingers per device share one drain, which halves the drain junction at
 * amp. That capacitance sets the 0.9 GHz gain at ss_cold, where the devices
-* are in weak inversion.
+* are in weak inversion. The widths are 2.1 times the first cut's, with the
+* clock generator, to bring the noise floor to -151 dBc/Hz at ss_hot.
 .subckt coqdiv8_inamp_inv in amp vdd vss
-xmn0 amp in vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=1.305 as=2.61 pd=9.29 ps=18.58  ; 0.95 mW static at tt, gain 4.5 at 0.9 GHz at ss_cold with the core as load
-xmn1 amp in vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=1.305 as=2.61 pd=9.29 ps=18.58  ; second finger on the shared drain
-xmp0 amp in vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=2.61 as=5.22 pd=18.29 ps=36.58  ; 2:1 puts the bias near the clock generator trip point
-xmp1 amp in vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=2.61 as=5.22 pd=18.29 ps=36.58  ; second finger on the shared drain
+xmn0 amp in vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=2.7405 as=5.481 pd=19.19 ps=38.38  ; noise share of 93 fs at ss_hot, gain 4.1 at 0.9 GHz at ss_cold
+xmn1 amp in vss vss sky130_fd_pr__nfet_01v8 w=18.9 l=0.15 ad=2.7405 as=5.481 pd=19.19 ps=38.38
+xmp0 amp in vdd vdd sky130_fd_pr__pfet_01v8 w=37.8 l=0.15 ad=5.481 as=10.962 pd=38.09 ps=76.18
+xmp1 amp in vdd vdd sky130_fd_pr__pfet_01v8 w=37.8 l=0.15 ad=5.481 as=10.962 pd=38.09 ps=76.18
 .ends coqdiv8_inamp_inv
 
 * The loop-gain testbench breaks the loop between these two halves.

@@ -19,10 +19,10 @@ xbuf8 d8 vss vss vdd vdd d8b sky130_fd_sc_hd__inv_1
 * TRANSMISSION GATES
 xmn2 d2b en2 mux vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; same as the inv_1 pull-down ahead of it
 xmp2 d2b en2b mux vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the inv_1 pull-up, for even edges
-xmn4 d4b en4 mux vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; same as the inv_1 pull-down ahead of it
-xmp4 d4b en4b mux vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the inv_1 pull-up, for even edges
-xmn8 d8b en8 mux vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; same as the inv_1 pull-down ahead of it
-xmp8 d8b en8b mux vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; same as the inv_1 pull-up, for even edges
+xmn4 d4b en4 mux vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp4 d4b en4b mux vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn8 d8b en8 mux vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmp8 d8b en8b mux vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cwmux mux vss 2f  ; estimated wire load
 
 * OUTPUT DRIVER
