@@ -1,0 +1,539 @@
+import os
+import sys
+
+import klayout.db as db
+
+# CLOCK GENERATOR SIZES
+# Totals (n, p) in um and finger counts (n, p). A common change of the widths is one edit of CLOCK_SCALE.
+CLOCK_SCALE = 1.0
+CLOCK = {
+    "shared": (6.3, 12.6, 6, 6),
+    "pre": (6.3, 16.8, 6, 8),
+    "pass": (6.3, 12.6, 6, 6),
+    "drive": (10.5, 21.0, 10, 10),
+    "equal": (1.05, 2.1, 1, 1),
+}
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "met1_label": (68, 5), "met2_label": (69, 5),
+}
+
+W = 5.0         # half width of a stage column
+PITCH = 0.45    # gate pitch, a 0.30 um contacted source or drain between 0.15 um gates
+
+layout = db.Layout()
+layout.dbu = 0.001
+L = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def finger(name):
+    total_n, total_p, count_n, count_p = CLOCK[name]
+    return snap(total_n * CLOCK_SCALE / count_n), count_n, snap(total_p * CLOCK_SCALE / count_p), count_p
+
+
+# DRAWING HELPERS
+def snap(value):
+    return round(value * 200) / 200
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(L[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def hwire(cell, layer, x1, x2, y, width=0.26):
+    rect(cell, layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vwire(cell, layer, x, y1, y2, width=0.2):
+    rect(cell, layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def mcon(cell, x, y):
+    rect(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+
+
+def pad(cell, x, y):
+    mcon(cell, x, y)
+    rect(cell, "met1", x - 0.175, y - 0.13, x + 0.175, y + 0.13)
+
+
+def via(cell, x, y):
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    rect(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def label(cell, layer, text, x, y):
+    cell.shapes(L[layer + "_label"]).insert(db.DText(text, snap(x), snap(y)))
+
+
+def place(parent, child, x=0.0, y=0.0, mirror=False):
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))))
+
+
+# TRANSISTOR
+def mos(cell, x, y, w, nf, down=False, contacts=(), reach=None, bar=True):
+    # Gate bar above the diff, or below it when down. contacts are the columns that get a poly contact on the
+    # bar, and reach carries a column's li on to a given y. Returns the x of each column, a source first.
+    cols = [snap(x + 0.15 + PITCH * i) for i in range(nf + 1)]
+    rect(cell, "diff", x, y, x + 0.3 + PITCH * nf, y + w)
+    edge, sign = (y, -1) if down else (y + w, 1)
+
+    def band(a, b):
+        return edge + sign * a, edge + sign * b
+
+    for i in range(nf):
+        left = x + 0.3 + PITCH * i
+        rect(cell, "poly", left, edge + sign * (0.47 if bar else 0.13), left + 0.15, edge - sign * (w + 0.13))
+    if bar:
+        xs = [x + 0.3, x + PITCH * nf] + [cols[c] + s * 0.165 for c in contacts for s in (-1, 1)]
+        low_b, high_b = band(0.13, 0.47)
+        rect(cell, "poly", min(xs), low_b, max(xs), high_b)
+    if contacts:
+        at = [cols[c] for c in contacts]
+        low_c, high_c = band(0.25, 0.42)
+        for cx in at:
+            rect(cell, "licon", cx - 0.085, low_c, cx + 0.085, high_c)
+        rect(cell, "npc", min(at) - 0.185, band(0.15, 0.52)[0], max(at) + 0.185, band(0.15, 0.52)[1])
+        rect(cell, "li", min(at) - 0.175, low_c, max(at) + 0.175, high_c)
+
+    count = max(1, int((w - 0.12 + 0.17 + 1e-6) / 0.34))
+    first = snap(y + (w - (0.34 * count - 0.17)) / 2)
+    low, high = first - 0.085, first + 0.34 * count - 0.17 + 0.085
+    for i, cx in enumerate(cols):
+        for j in range(count):
+            rect(cell, "licon", cx - 0.085, first + 0.34 * j, cx + 0.085, first + 0.34 * j + 0.17)
+        target = (reach or {}).get(i)
+        rect(cell, "li", cx - 0.085, low if target is None else min(low, target),
+             cx + 0.085, high if target is None else max(high, target))
+    return cols
+
+
+def gate_y(y, w, down=False):
+    return snap(y - 0.335) if down else snap(y + w + 0.335)
+
+
+# TAP ROWS
+def tap(cell, x1, x2, y):
+    rect(cell, "tap", x1, y, x2, y + 0.41)
+    rect(cell, "li", x1, y + 0.04, x2, y + 0.37)
+    x = x1 + 0.12
+    while x + 0.17 <= x2 - 0.12 + 1e-6:
+        rect(cell, "licon", x, y + 0.12, x + 0.17, y + 0.29)
+        mcon(cell, x + 0.085, y + 0.205)
+        x += 0.36
+
+
+def row(cell, x1, x2, wn, wp, gap):
+    # Returns the y of the nmos diff, of the pmos diff, of the n-well tap and of the top of the vdd rail.
+    y_n = 0.77
+    y_p = snap(y_n + wn + gap)
+    y_t = snap(y_p + wp + 0.29)
+    tap(cell, x1, x2, 0.07)
+    tap(cell, x1, x2, y_t)
+    rect(cell, "met1", x1, 0.0, x2, 0.55)
+    rect(cell, "met1", x1, y_t - 0.07, x2, y_t + 0.48)
+    middle = snap((y_p + wp + y_t) / 2)
+    rect(cell, "psdm", x1 - 0.13, -0.055, x2 + 0.13, 0.625)
+    rect(cell, "nsdm", x1 - 0.13, 0.625, x2 + 0.13, y_p - 0.3)
+    rect(cell, "psdm", x1 - 0.13, y_p - 0.3, x2 + 0.13, middle)
+    rect(cell, "nsdm", x1 - 0.13, middle, x2 + 0.13, y_t + 0.535)
+    rect(cell, "nwell", x1 - 0.2, y_p - 0.3, x2 + 0.2, y_t + 0.59)
+    return y_n, y_p, y_t, y_t + 0.48
+
+
+# INVERTER
+def inverter(name, y_n, y_p, y_t, wn, nfn, wp, nfp):
+    cell = layout.create_cell(name)
+    ncols = mos(cell, 0, y_n, wn, nfn, reach={i: 0.3 for i in range(0, nfn + 1, 2)})
+    pcols = mos(cell, 0, y_p, wp, nfp, down=True, contacts=[0], reach={i: y_t + 0.2 for i in range(0, nfp + 1, 2)})
+    rect(cell, "poly", -0.015, y_n + wn + 0.13, PITCH * max(nfn, nfp), y_p - 0.13)
+    y_g = gate_y(y_p, wp, down=True)
+    pad(cell, pcols[0], y_g)
+    y_dn, y_dp = snap(y_n + wn / 2), snap(y_p + wp / 2)
+    for cols, y_d in ((ncols, y_dn), (pcols, y_dp)):
+        drains = cols[1::2]
+        for cx in drains:
+            mcon(cell, cx, y_d)
+        hwire(cell, "met1", drains[0] - 0.145, drains[-1] + 0.145, y_d)
+    common = [cx for cx in ncols[1::2] if cx in pcols]
+    for cx in common:
+        vwire(cell, "met1", cx, y_dn - 0.15, y_dp + 0.15, 0.23)
+    return cell, dict(gate=y_g, out=common[-1], n_drain=y_dn)
+
+
+# LATCH
+def latch_half():
+    # The q side of the latch is the mirror image of this half.
+    cell = layout.create_cell("coqdiv8_latch_half")
+    x0 = 1.55
+    tap(cell, 0, W, 0.07)
+    rect(cell, "met1", 0, 0.0, W, 0.55)
+    tap(cell, 0, W, 6.15)
+    rect(cell, "met1", 0, 6.11, W, 6.63)
+    rect(cell, "psdm", -0.13, -0.055, W + 0.13, 0.625)
+    rect(cell, "nsdm", -0.13, 0.625, W + 0.13, 4.6)
+    rect(cell, "psdm", -0.13, 4.6, W + 0.13, 5.825)
+    rect(cell, "nsdm", -0.13, 5.825, W + 0.13, 6.685)
+    rect(cell, "nwell", -0.2, 4.6, W + 0.2, 6.74)
+
+    # DEVICES
+    mos(cell, x0, 0.77, 1.5, 2, contacts=[2], reach={0: 0.3, 2: 0.3})                        # input
+    hold = mos(cell, x0 + 1.47, 0.77, 0.42, 1, contacts=[0], reach={0: 0.3})                 # holding
+    switch = mos(cell, x0, 3.09, 1.0, 2, contacts=[0, 1, 2], reach={1: 2.1})                 # clock switch
+    load = mos(cell, x0, 4.90, 0.6, 2, contacts=[1], reach={0: 4.42, 2: 4.42})               # clock-powered pmos
+
+    # OUTPUT
+    mcon(cell, hold[1], 0.98)
+    hwire(cell, "met1", 0.59, hold[1] + 0.145, 0.98)
+    via(cell, 0.75, 0.98)
+    for cx in switch[0::2]:
+        mcon(cell, cx, 3.59)
+    hwire(cell, "met1", 0.59, switch[2] + 0.145, 3.59)
+    via(cell, 0.75, 3.59)
+    mcon(cell, load[1], 5.2)
+    hwire(cell, "met1", 0.59, load[1] + 0.145, 5.2)
+    via(cell, 0.75, 5.2)
+    vwire(cell, "met2", 0.75, 0.82, 5.36)
+
+    # CROSS-COUPLED GATES
+    mcon(cell, hold[0], 1.525)
+    hwire(cell, "met1", 0.99, hold[0] + 0.175, 1.525)
+    via(cell, 1.15, 1.525)
+    mcon(cell, load[1], 5.835)
+    hwire(cell, "met1", 0.99, load[1] + 0.175, 5.835)
+    via(cell, 1.15, 5.835)
+    vwire(cell, "met2", 1.15, 1.365, 5.995)
+
+    # INPUT GATE AND CLOCK
+    mcon(cell, x0 + 1.05, 2.605)
+    hwire(cell, "met1", x0, x0 + 1.225, 2.605)
+    rect(cell, "li", 1.0, 4.34, x0 + 0.1, 4.51)
+    mcon(cell, 1.1, 4.425)
+    return cell
+
+
+def latch(half):
+    cell = layout.create_cell("coqdiv8_latch")
+    place(cell, half)
+    place(cell, half, mirror=True)
+    hwire(cell, "met1", -1.275, 1.275, 4.425)
+
+    # Each output meets the other half's gates on its own jumper; the two differ only in height.
+    for x_out, x_gate, y in ((0.75, -1.15, 2.0), (-0.75, 1.15, 2.8)):
+        via(cell, x_out, y)
+        via(cell, x_gate, y)
+        hwire(cell, "met1", x_out, x_gate, y)
+    return cell
+
+
+SLAVE_TO_MASTER, MASTER_TO_SLAVE, MASTER_Y = 1.9, 2.5, 8.2
+CK_BUS, D_GATE = 4.425, 2.605
+
+
+def stage(cell_latch):
+    cell = layout.create_cell("coqdiv8_stage")
+    place(cell, cell_latch)
+    place(cell, cell_latch, 0, MASTER_Y)
+
+    # SLAVE TO MASTER
+    for side in (1, -1):
+        vwire(cell, "met2", side * 0.75, 5.3, 7.08)
+        via(cell, side * 0.75, 6.92)
+        hwire(cell, "met1", side * 0.59, side * (SLAVE_TO_MASTER + 0.16), 6.92)
+        via(cell, side * SLAVE_TO_MASTER, 6.92)
+        vwire(cell, "met2", side * SLAVE_TO_MASTER, 6.76, MASTER_Y + D_GATE + 0.16)
+        via(cell, side * SLAVE_TO_MASTER, MASTER_Y + D_GATE)
+
+    # MASTER TO SLAVE, CROSSED
+    for side, y in ((1, 7.87), (-1, 7.42)):
+        vwire(cell, "met2", side * 0.75, y - 0.16, MASTER_Y + 0.9)
+        via(cell, side * 0.75, y)
+        hwire(cell, "met1", side * 0.59, -side * (MASTER_TO_SLAVE + 0.16), y)
+        via(cell, -side * MASTER_TO_SLAVE, y)
+        vwire(cell, "met2", -side * MASTER_TO_SLAVE, D_GATE - 0.16, y + 0.16)
+        via(cell, -side * MASTER_TO_SLAVE, D_GATE)
+
+    # CLOCKS
+    via(cell, 0.25, MASTER_Y + CK_BUS)
+    via(cell, -0.25, CK_BUS)
+    return cell
+
+
+# RESTORER
+def restorer():
+    # The chain turns back in the lower row, so both outputs leave at the centre line.
+    cell = layout.create_cell("coqdiv8_restore")
+
+    # INPUT PAIR AND FIRST INVERTER
+    upper = layout.create_cell("coqdiv8_restore_upper")
+    y_n, y_p, y_t, _ = row(upper, 0, W, 1.0, 0.84, 1.2)
+    pair_n = mos(upper, 2.0, y_n, 1.0, 1, contacts=[0], reach={0: 0.3})
+    pair_p = mos(upper, 2.0, y_p, 0.42, 1, down=True, contacts=[0], reach={0: y_t + 0.2})
+    rect(upper, "npc", pair_n[0] - 0.185, y_n + 1.0 + 0.15, pair_n[0] + 0.185, y_p - 0.15)
+    y_in, y_cross, y_drain = gate_y(y_n, 1.0), gate_y(y_p, 0.42, down=True), snap(y_n + 0.5)
+    pad(upper, pair_n[0], y_in)
+    hwire(upper, "met1", 0.59, pair_n[0], y_in)
+    pad(upper, pair_p[0], y_cross)
+    hwire(upper, "met1", 1.39, pair_p[0], y_cross)
+    mcon(upper, pair_n[1], y_drain)
+    mcon(upper, pair_p[1], y_p + 0.21)
+    hwire(upper, "met1", 0.99, pair_n[1] + 0.145, y_drain)
+    vwire(upper, "met1", pair_n[1], y_drain - 0.15, y_p + 0.36, 0.23)
+    first, info = inverter("coqdiv8_restore_inv1", y_n, y_p, y_t, 0.42, 1, 0.84, 1)
+    place(upper, first, 3.05)
+    hwire(upper, "met1", pair_n[1], 3.2, y_cross)
+    via(upper, 3.05 + info["out"], 1.45)
+
+    # SECOND AND THIRD INVERTERS
+    lower = layout.create_cell("coqdiv8_restore_lower")
+    y_n2, y_p2, y_t2, top2 = row(lower, 0, W, 1.0, 2.0, 0.8)
+    third, info3 = inverter("coqdiv8_restore_inv3", y_n2, y_p2, y_t2, 1.0, 2, 2.0, 2)
+    second, info2 = inverter("coqdiv8_restore_inv2", y_n2, y_p2, y_t2, 0.84, 1, 1.68, 1)
+    place(lower, third, 2.5, mirror=True)
+    place(lower, second, 3.55, mirror=True)
+    hwire(lower, "met1", 2.35, 3.55 - info2["out"], info2["gate"])
+    hwire(lower, "met1", 3.4, 3.81, info2["gate"])
+    via(lower, 3.65, info2["gate"])
+    hwire(lower, "met1", 0.09, 2.5 - info3["out"], info3["n_drain"])
+    via(lower, 0.25, info3["n_drain"])
+
+    # ROWS, FIRST INVERTER DOWN TO THE SECOND
+    upper_y = snap(top2 + 0.61)
+    for half in (upper, lower):
+        place(cell, half, 0, upper_y if half is upper else 0)
+        place(cell, half, 0, upper_y if half is upper else 0, mirror=True)
+    vwire(cell, "met2", 3.65, info2["gate"] - 0.16, upper_y + 1.61)
+    vwire(cell, "met2", -3.65, info2["gate"] - 0.16, upper_y + 1.61)
+
+    # CROSS-COUPLED LOADS
+    for side in (1, -1):
+        via(cell, side * 0.75, upper_y + y_in)
+        via(cell, side * 1.15, upper_y + y_drain)
+        via(cell, side * 1.55, upper_y + y_cross)
+    for x_drain, x_gate, y in ((1.15, -1.55, 3.2), (-1.15, 1.55, 3.65)):
+        via(cell, x_drain, upper_y + y)
+        via(cell, x_gate, upper_y + y)
+        hwire(cell, "met1", x_drain, x_gate, upper_y + y)
+        vwire(cell, "met2", x_drain, upper_y + y_drain - 0.16, upper_y + y + 0.16)
+        vwire(cell, "met2", x_gate, upper_y + y_cross - 0.16, upper_y + y + 0.16)
+    rails = dict(vss=[0.275, upper_y + 0.275], vdd=[y_t2 + 0.205, upper_y + y_t + 0.205])
+    return cell, dict(input=upper_y + y_in, output=info3["n_drain"], rails=rails)
+
+
+# CLOCK GENERATOR
+def pass_gate(cell, x, y_n, y_p, y_t, wn, nfn, wp, nfp):
+    # nmos gate on vdd, pmos gate on vss. Sources and drains get a met1 strap each over the diff, which needs
+    # fingers of 0.83 um or more.
+    ncols = mos(cell, x, y_n, wn, nfn, contacts=[0])
+    pcols = mos(cell, x, y_p, wp, nfp, down=True, contacts=[2])
+    y_source_n, y_drain_n = snap(y_n + 0.215), snap(y_n + wn - 0.215)
+    y_drain_p, y_source_p = snap(y_p + 0.215), snap(y_p + wp - 0.215)
+    for cols, y_s, y_d in ((ncols, y_source_n, y_drain_n), (pcols, y_source_p, y_drain_p)):
+        for cx in cols[0::2]:
+            mcon(cell, cx, y_s)
+        for cx in cols[1::2]:
+            mcon(cell, cx, y_d)
+        hwire(cell, "met1", x - 0.46, cols[-1] + 0.145, y_s)
+        hwire(cell, "met1", cols[1] - 0.145, cols[-2] + 0.145, y_d)
+    for cx in ncols[1::2]:
+        if cx in pcols:
+            vwire(cell, "met1", cx, y_drain_n - 0.13, y_drain_p + 0.13, 0.23)
+    y_gn, y_gp = gate_y(y_n, wn), gate_y(y_p, wp, down=True)
+    pad(cell, ncols[0], y_gn)
+    via(cell, ncols[0], y_gn)
+    vwire(cell, "met2", ncols[0], y_gn, y_t + 0.205)
+    via(cell, ncols[0], y_t + 0.205)
+    pad(cell, pcols[2], y_gp)
+    via(cell, pcols[2], y_gp)
+    vwire(cell, "met2", pcols[2], 0.275, y_gp)
+    via(cell, pcols[2], 0.275)
+    return dict(gate=y_gp, out=[cx for cx in ncols[1::2] if cx in pcols][-1],
+                sources=(y_source_n, y_source_p))
+
+
+def clock_row(name, cells, gap, right):
+    cell = layout.create_cell(name)
+    wn = max(finger(c)[0] for c, _ in cells)
+    wp = max(finger(c)[2] for c, _ in cells)
+    y_n, y_p, y_t, top = row(cell, -1.8, right, wn, wp, gap)
+    found = {}
+    for part, x in cells:
+        fn, nfn, fp, nfp = finger(part)
+        if part == "pass":
+            info = pass_gate(cell, x, y_n, y_p, y_t, fn, nfn, fp, nfp)
+        else:
+            child, info = inverter(f"{name}_{part}", y_n, y_p, y_t, fn, nfn, fp, nfp)
+            place(cell, child, x)
+        found[part] = dict(info, x=x)
+    return cell, found, dict(y_t=y_t, top=top)
+
+
+def clock_generator(feed_y):
+    cell = layout.create_cell("coqdiv8_clkgen")
+    after = lambda part, x: snap(x + 0.3 + PITCH * max(finger(part)[1], finger(part)[3]) + 0.3)
+    pre_x = 0.0
+    drive_x = after("pre", pre_x)
+    equal_x = after("drive", drive_x)
+    drive_b_x = after("pass", 0.0)
+    equal_b_x = after("drive", drive_b_x)
+    right = max(after("equal", equal_x), after("equal", equal_b_x)) + 0.3
+    row_a, parts_a, geo_a = clock_row("coqdiv8_clkgen_ck", [("pre", pre_x), ("drive", drive_x), ("equal", equal_x)], 0.8, right)
+    row_b, parts_b, geo_b = clock_row("coqdiv8_clkgen_shared", [("shared", 0.0)], 0.8, after("shared", 0.0) + 0.3)
+    row_c, parts_c, geo_c = clock_row("coqdiv8_clkgen_ckb", [("pass", 0.0), ("drive", drive_b_x), ("equal", equal_b_x)], 1.2, right)
+    y_b = snap(max(feed_y - geo_b["top"] / 2, 1.2 + geo_c["top"] + 0.6))
+    y_c = snap(y_b - 0.6 - geo_c["top"])
+    y_a = snap(y_b + geo_b["top"] + 0.6)
+    for part, y in ((row_a, y_a), (row_b, y_b), (row_c, y_c)):
+        place(cell, part, 0, y)
+
+    # N1 TO BOTH PATHS
+    n1 = -0.3
+    shared, pre, passing = parts_b["shared"], parts_a["pre"], parts_c["pass"]
+    hwire(cell, "met1", n1 - 0.16, 0.6, y_b + shared["n_drain"])
+    hwire(cell, "met1", n1 - 0.16, 0.15, y_a + pre["gate"])
+    for y in (y_b + shared["n_drain"], y_a + pre["gate"], y_c + passing["sources"][0], y_c + passing["sources"][1]):
+        via(cell, n1, y)
+    vwire(cell, "met2", n1, y_c + passing["sources"][0], y_a + pre["gate"])
+
+    # STUBS AND OUTPUTS
+    stubs = {}
+    for y, parts, first, second in ((y_a, parts_a, "pre", "drive"), (y_c, parts_c, "pass", "drive")):
+        x1, x2 = parts[first]["x"] + parts[first]["out"], parts[second]["x"] + 0.15
+        hwire(cell, "met1", x1, x2, y + parts[second]["gate"])
+        stubs[first] = (snap((x1 + x2) / 2), y + parts[second]["gate"])
+    for y, parts in ((y_a, parts_a), (y_c, parts_c)):
+        drive, equal = parts["drive"], parts["equal"]
+        hwire(cell, "met1", drive["x"] + drive["out"], equal["x"] + equal["out"] + 0.145, y + drive["n_drain"])
+
+    # EQUALISERS, EACH FED FROM THE OTHER PHASE
+    drive_a, equal_a, drive_c, equal_c = parts_a["drive"], parts_a["equal"], parts_c["drive"], parts_c["equal"]
+    x_ck = snap(drive_a["x"] + drive_a["out"] - 0.3)
+    x_ckb = snap(equal_a["x"] - 0.35)
+    hwire(cell, "met1", equal_c["x"] + equal_c["out"], x_ckb + 0.16, y_c + drive_c["n_drain"])
+    for x, y_from, y_to in ((x_ck, y_a + drive_a["n_drain"], y_c + equal_c["gate"]),
+                            (x_ckb, y_c + drive_c["n_drain"], y_a + equal_a["gate"])):
+        via(cell, x, y_from)
+        via(cell, x, y_to)
+        vwire(cell, "met2", x, y_to, y_from)
+    hwire(cell, "met1", x_ck - 0.16, equal_c["x"] + 0.15, y_c + equal_c["gate"])
+    hwire(cell, "met1", x_ckb - 0.16, equal_a["x"] + 0.15, y_a + equal_a["gate"])
+
+    # SUPPLY STRAPS
+    rails = []
+    for y, geo in ((y_a, geo_a), (y_b, geo_b), (y_c, geo_c)):
+        rails += [("vss", y + 0.275), ("vdd", y + geo["y_t"] + 0.205)]
+    amp = (0.15, y_b + shared["gate"])
+    hwire(cell, "met1", -2.2, 0.15, amp[1])
+    return cell, dict(right=right, ck=x_ck, ckb=x_ckb, n1=n1, stubs=stubs, rails=rails, amp=amp)
+
+
+# TAP INVERTERS
+def tap_row():
+    cell = layout.create_cell("coqdiv8_tap_row")
+    y_n, y_p, y_t, top = row(cell, -W, W, 0.42, 0.84, 0.8)
+    child, info = inverter("coqdiv8_tap_inv", y_n, y_p, y_t, 0.42, 1, 0.84, 1)
+    place(cell, child, 0.8)
+    place(cell, child, -0.8, mirror=True)
+    for side in (1, -1):
+        hwire(cell, "met1", side * 0.09, side * 0.95, info["gate"])
+    return cell, dict(gate=info["gate"], out=0.8 + info["out"], n_drain=info["n_drain"], top=top, vdd=y_t + 0.205)
+
+
+# TOP
+def build():
+    top = layout.create_cell("coqdiv8_core")
+    # Feed tracks of each clock pair and of d8. A stage takes its pair above the track that its restorer drives,
+    # so the clock line and the restorer output that share an x never meet.
+    feeds = [(13.6, 13.2), (12.8, 12.4), (12.0, 11.6), (11.2, 10.8)]
+    clock, clock_info = clock_generator(13.4)
+    place(top, clock)
+    half = latch_half()
+    stage_cell = stage(latch(half))
+    restore_cell, restore = restorer()
+    taps, taps_info = tap_row()
+    stage_y, tap_y = 13.9, 29.4
+    centres = [snap(clock_info["right"] + 1.8 + W + 10.0 * k) for k in range(3)]
+
+    for k, x in enumerate(centres):
+        place(top, restore_cell, x, 0)
+        place(top, stage_cell, x, stage_y)
+        if k:
+            place(top, taps, x, tap_y)
+
+        # SLAVE OUTPUTS TO THE RESTORER
+        for side in (1, -1):
+            vwire(top, "met2", x + side * 0.75, restore["input"] - 0.16, stage_y + 0.9)
+
+        # CLOCK PAIR
+        line_top = tap_y + taps_info["gate"] + 0.16
+        for side, y in ((1, feeds[k][0]), (-1, feeds[k][1])):
+            vwire(top, "met2", x + side * 0.25, y - 0.16, line_top)
+            via(top, x + side * 0.25, y)
+            if k:
+                via(top, x + side * 0.25, tap_y + taps_info["gate"])
+        for side, y in ((1, feeds[k + 1][0]), (-1, feeds[k + 1][1])):
+            vwire(top, "met2", x + side * 0.25, restore["output"] - 0.16, y + 0.16)
+            via(top, x + side * 0.25, y)
+            if k < 2:
+                hwire(top, "met1", x + side * 0.25 - 0.16, centres[k + 1] + side * 0.25 + 0.16, y)
+
+        # SUPPLY STRAPS
+        rails = {"vss": restore["rails"]["vss"] + [stage_y + 0.275, stage_y + MASTER_Y + 0.275],
+                 "vdd": restore["rails"]["vdd"] + [stage_y + 6.37, stage_y + MASTER_Y + 6.37]}
+        if k:
+            rails["vss"].append(tap_y + 0.275)
+            rails["vdd"].append(tap_y + taps_info["vdd"])
+        height = tap_y + taps_info["top"]
+        for net, strap in (("vss", 4.175), ("vdd", 4.675)):
+            vwire(top, "met2", x + strap, 0, height, 0.35)
+            for y in rails[net]:
+                via(top, x + strap, y)
+
+    # CLOCK GENERATOR TO THE FIRST STAGE
+    for x, y, side in ((clock_info["ck"], feeds[0][0], 1), (clock_info["ckb"], feeds[0][1], -1)):
+        via(top, x, y)
+        hwire(top, "met1", x - 0.16, centres[0] + side * 0.25 + 0.16, y)
+
+    # CLOCK GENERATOR SUPPLY
+    left = centres[0] - W
+    hwire(top, "met1", -1.8, left, 0.275, 0.55)
+    hwire(top, "met1", -1.8, left, stage_y + MASTER_Y + 6.37, 0.52)
+    for net, x, ys in (("vss", -0.9, [0.275]), ("vdd", -1.4, [stage_y + MASTER_Y + 6.37])):
+        ys = sorted(ys + [y for name, y in clock_info["rails"] if name == net])
+        ys = [y for i, y in enumerate(ys) if i == 0 or y - ys[i - 1] > 0.4]   # rails that touch share a via
+        vwire(top, "met2", x, min(ys) - 0.2, max(ys) + 0.2, 0.35)
+        for y in ys:
+            via(top, x, y)
+
+    # PORTS
+    label(top, "met1", "amp", -2.0, clock_info["amp"][1])
+    label(top, "met2", "vss", -0.9, 2.0)
+    label(top, "met2", "vdd", -1.4, 20.0)
+    label(top, "met1", "d2", centres[1] - taps_info["out"], tap_y + taps_info["n_drain"])
+    label(top, "met1", "d4", centres[2] - taps_info["out"], tap_y + taps_info["n_drain"])
+    label(top, "met2", "d8", centres[2] + 0.25, feeds[3][0] - 0.3)
+
+    # PROBED NETS
+    names = [("ck", "ckb"), ("ck2", "ck2b"), ("ck4", "ck4b")]
+    for k, x in enumerate(centres):
+        stage_name = f"xdiv{k + 1}"
+        label(top, "met2", names[k][0], x + 0.25, stage_y + 2.0)
+        label(top, "met2", names[k][1], x - 0.25, stage_y + 2.0)
+        label(top, "met2", f"q{k + 1}", x + 0.75, stage_y + 3.0)
+        label(top, "met2", f"qb{k + 1}", x - 0.75, stage_y + 3.0)
+        label(top, "met2", f"{stage_name}_m", x + 0.75, stage_y + MASTER_Y + 3.0)
+        label(top, "met2", f"{stage_name}_mb", x - 0.75, stage_y + MASTER_Y + 3.0)
+    label(top, "met2", "xclkgen_n1", clock_info["n1"], 13.4)
+    label(top, "met1", "xclkgen_n2", *clock_info["stubs"]["pre"])
+    label(top, "met1", "xclkgen_n2b", *clock_info["stubs"]["pass"])
+    return top
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/coqdiv8_core.gds"
+    build()
+    os.makedirs(os.path.dirname(target), exist_ok=True)
+    layout.write(target)
