@@ -21,6 +21,10 @@ LAYERS = {
 }
 
 W = 5.0         # half width of a stage column
+CK_X = 3.6      # clock lines, away from the other phase and from the latch outputs
+GATE_X = 1.35   # cross-coupled gate line of a latch half, 0.4 um clear of the output line
+HOLD_Y = 1.85   # strap of the holding gate, which one jumper shares
+OUT_X = 2.4     # restorer output lines, which join the clock lines above the restorer
 PITCH = 0.45    # gate pitch, a 0.30 um contacted source or drain between 0.15 um gates
 
 layout = db.Layout()
@@ -199,13 +203,15 @@ def latch_half():
     vwire(cell, "met2", 0.75, 0.82, 5.36)
 
     # CROSS-COUPLED GATES
-    mcon(cell, hold[0], 1.525)
-    hwire(cell, "met1", 0.99, hold[0] + 0.175, 1.525)
-    via(cell, 1.15, 1.525)
+    # The holding gate leaves upwards on li, so its strap stays clear of the output strap at 0.98.
+    rect(cell, "li", hold[0] - 0.085, 1.44, hold[0] + 0.085, HOLD_Y + 0.085)
+    mcon(cell, hold[0], HOLD_Y)
+    hwire(cell, "met1", GATE_X - 0.16, hold[0] + 0.175, HOLD_Y)
+    via(cell, GATE_X, HOLD_Y)
     mcon(cell, load[1], 5.835)
-    hwire(cell, "met1", 0.99, load[1] + 0.175, 5.835)
-    via(cell, 1.15, 5.835)
-    vwire(cell, "met2", 1.15, 1.365, 5.995)
+    hwire(cell, "met1", GATE_X - 0.16, load[1] + 0.175, 5.835)
+    via(cell, GATE_X, 5.835)
+    vwire(cell, "met2", GATE_X, HOLD_Y - 0.16, 5.995)
 
     # INPUT GATE AND CLOCK
     mcon(cell, x0 + 1.05, 2.605)
@@ -219,10 +225,10 @@ def latch(half):
     cell = layout.create_cell("coqdiv8_latch")
     place(cell, half)
     place(cell, half, mirror=True)
-    hwire(cell, "met1", -1.275, 1.275, 4.425)
+    hwire(cell, "met1", -CK_X - 0.16, CK_X + 0.16, 4.425)
 
     # Each output meets the other half's gates on its own jumper; the two differ only in height.
-    for x_out, x_gate, y in ((0.75, -1.15, 2.0), (-0.75, 1.15, 2.8)):
+    for x_out, x_gate, y in ((0.75, -GATE_X, HOLD_Y), (-0.75, GATE_X, 3.05)):
         via(cell, x_out, y)
         via(cell, x_gate, y)
         hwire(cell, "met1", x_out, x_gate, y)
@@ -257,8 +263,8 @@ def stage(cell_latch):
         via(cell, -side * MASTER_TO_SLAVE, D_GATE)
 
     # CLOCKS
-    via(cell, 0.25, MASTER_Y + CK_BUS)
-    via(cell, -0.25, CK_BUS)
+    via(cell, CK_X, MASTER_Y + CK_BUS)
+    via(cell, -CK_X, CK_BUS)
     return cell
 
 
@@ -297,8 +303,8 @@ def restorer():
     hwire(lower, "met1", 2.35, 3.55 - info2["out"], info2["gate"])
     hwire(lower, "met1", 3.4, 3.81, info2["gate"])
     via(lower, 3.65, info2["gate"])
-    hwire(lower, "met1", 0.09, 2.5 - info3["out"], info3["n_drain"])
-    via(lower, 0.25, info3["n_drain"])
+    hwire(lower, "met1", 2.5 - info3["out"] - 0.145, OUT_X + 0.16, info3["n_drain"])
+    via(lower, OUT_X, info3["n_drain"])
 
     # ROWS, FIRST INVERTER DOWN TO THE SECOND
     upper_y = snap(top2 + 0.61)
@@ -435,11 +441,9 @@ def tap_row():
     cell = layout.create_cell("coqdiv8_tap_row")
     y_n, y_p, y_t, top = row(cell, -W, W, 0.42, 0.84, 0.8)
     child, info = inverter("coqdiv8_tap_inv", y_n, y_p, y_t, 0.42, 1, 0.84, 1)
-    place(cell, child, 0.8)
-    place(cell, child, -0.8, mirror=True)
-    for side in (1, -1):
-        hwire(cell, "met1", side * 0.09, side * 0.95, info["gate"])
-    return cell, dict(gate=info["gate"], out=0.8 + info["out"], n_drain=info["n_drain"], top=top, vdd=y_t + 0.205)
+    place(cell, child, CK_X - 0.15)
+    place(cell, child, 0.15 - CK_X, mirror=True)
+    return cell, dict(gate=info["gate"], out=CK_X - 0.15 + info["out"], n_drain=info["n_drain"], top=top, vdd=y_t + 0.205)
 
 
 # TOP
@@ -455,6 +459,7 @@ def build():
     restore_cell, restore = restorer()
     taps, taps_info = tap_row()
     stage_y, tap_y = 13.9, 29.4
+    jog_y = 8.0
     centres = [snap(clock_info["right"] + 1.8 + W + 10.0 * k) for k in range(3)]
 
     for k, x in enumerate(centres):
@@ -468,17 +473,20 @@ def build():
             vwire(top, "met2", x + side * 0.75, restore["input"] - 0.16, stage_y + 0.9)
 
         # CLOCK PAIR
-        line_top = tap_y + taps_info["gate"] + 0.16
+        # The first stage has no tap row, so both of its lines stop at the master's clock bus.
+        line_top = tap_y + taps_info["gate"] + 0.16 if k else stage_y + MASTER_Y + CK_BUS + 0.16
         for side, y in ((1, feeds[k][0]), (-1, feeds[k][1])):
-            vwire(top, "met2", x + side * 0.25, y - 0.16, line_top)
-            via(top, x + side * 0.25, y)
+            vwire(top, "met2", x + side * CK_X, y - 0.16, line_top)
+            via(top, x + side * CK_X, y)
             if k:
-                via(top, x + side * 0.25, tap_y + taps_info["gate"])
+                via(top, x + side * CK_X, tap_y + taps_info["gate"])
         for side, y in ((1, feeds[k + 1][0]), (-1, feeds[k + 1][1])):
-            vwire(top, "met2", x + side * 0.25, restore["output"] - 0.16, y + 0.16)
-            via(top, x + side * 0.25, y)
+            vwire(top, "met2", x + side * OUT_X, restore["output"] - 0.16, jog_y + 0.13)
+            hwire(top, "met2", x + side * OUT_X, x + side * CK_X, jog_y)
+            vwire(top, "met2", x + side * CK_X, jog_y - 0.13, y + 0.16)
+            via(top, x + side * CK_X, y)
             if k < 2:
-                hwire(top, "met1", x + side * 0.25 - 0.16, centres[k + 1] + side * 0.25 + 0.16, y)
+                hwire(top, "met1", x + side * CK_X - 0.16, centres[k + 1] + side * CK_X + 0.16, y)
 
         # SUPPLY STRAPS
         rails = {"vss": restore["rails"]["vss"] + [stage_y + 0.275, stage_y + MASTER_Y + 0.275],
@@ -486,16 +494,20 @@ def build():
         if k:
             rails["vss"].append(tap_y + 0.275)
             rails["vdd"].append(tap_y + taps_info["vdd"])
-        height = tap_y + taps_info["top"]
-        for net, strap in (("vss", 4.175), ("vdd", 4.675)):
-            vwire(top, "met2", x + strap, 0, height, 0.35)
+        # vss runs on the centre line between the two phases, vdd on the column edges.
+        height = tap_y + taps_info["top"] if k else stage_y + MASTER_Y + 6.63
+        straps = [("vss", x), ("vdd", x - W)] + ([("vdd", x + W)] if k == 2 else [])
+        for net, strap in straps:
+            vwire(top, "met2", strap, 0, height, 0.35)
             for y in rails[net]:
-                via(top, x + strap, y)
+                via(top, strap, y)
 
     # CLOCK GENERATOR TO THE FIRST STAGE
-    for x, y, side in ((clock_info["ck"], feeds[0][0], 1), (clock_info["ckb"], feeds[0][1], -1)):
+    # The ckb track runs on past its line to the far side, as far as the ck track, so the two phases
+    # of stage 1 carry equal lengths of wire.
+    for x, y in ((clock_info["ck"], feeds[0][0]), (clock_info["ckb"], feeds[0][1])):
         via(top, x, y)
-        hwire(top, "met1", x - 0.16, centres[0] + side * 0.25 + 0.16, y)
+        hwire(top, "met1", x - 0.16, centres[0] + CK_X + 0.16, y)
 
     # CLOCK GENERATOR SUPPLY
     left = centres[0] - W
@@ -514,14 +526,14 @@ def build():
     label(top, "met2", "vdd", -1.4, 20.0)
     label(top, "met1", "d2", centres[1] - taps_info["out"], tap_y + taps_info["n_drain"])
     label(top, "met1", "d4", centres[2] - taps_info["out"], tap_y + taps_info["n_drain"])
-    label(top, "met2", "d8", centres[2] + 0.25, feeds[3][0] - 0.3)
+    label(top, "met2", "d8", centres[2] + CK_X, feeds[3][0] - 0.3)
 
     # PROBED NETS
     names = [("ck", "ckb"), ("ck2", "ck2b"), ("ck4", "ck4b")]
     for k, x in enumerate(centres):
         stage_name = f"xdiv{k + 1}"
-        label(top, "met2", names[k][0], x + 0.25, stage_y + 2.0)
-        label(top, "met2", names[k][1], x - 0.25, stage_y + 2.0)
+        label(top, "met2", names[k][0], x + CK_X, stage_y + 2.0)
+        label(top, "met2", names[k][1], x - CK_X, stage_y + 2.0)
         label(top, "met2", f"q{k + 1}", x + 0.75, stage_y + 3.0)
         label(top, "met2", f"qb{k + 1}", x - 0.75, stage_y + 3.0)
         label(top, "met2", f"{stage_name}_m", x + 0.75, stage_y + MASTER_Y + 3.0)
