@@ -24,6 +24,10 @@ W = 5.0         # half width of a stage column
 CK_X = 3.6      # clock lines, away from the other phase and from the latch outputs
 GATE_X = 1.35   # cross-coupled gate line of a latch half, 0.4 um clear of the output line
 HOLD_Y = 1.85   # strap of the holding gate, which one jumper shares
+INPUT_W = 2.0   # finger of the latch input pair
+RISE = INPUT_W - 1.5   # rows above the input pair sit this much higher than for 1.5 um fingers
+SLAVE_TO_MASTER, MASTER_TO_SLAVE, MASTER_Y = 1.9, 2.5, 8.2 + RISE
+CK_BUS, D_GATE = 4.425 + RISE, 2.605 + RISE
 OUT_X = 2.4     # restorer output lines, which join the clock lines above the restorer
 PITCH = 0.45    # gate pitch, a 0.30 um contacted source or drain between 0.15 um gates
 
@@ -175,32 +179,32 @@ def latch_half():
     x0 = 1.55
     tap(cell, 0, W, 0.07)
     rect(cell, "met1", 0, 0.0, W, 0.55)
-    tap(cell, 0, W, 6.15)
-    rect(cell, "met1", 0, 6.11, W, 6.63)
+    tap(cell, 0, W, 6.15 + RISE)
+    rect(cell, "met1", 0, 6.11 + RISE, W, 6.63 + RISE)
     rect(cell, "psdm", -0.13, -0.055, W + 0.13, 0.625)
-    rect(cell, "nsdm", -0.13, 0.625, W + 0.13, 4.6)
-    rect(cell, "psdm", -0.13, 4.6, W + 0.13, 5.825)
-    rect(cell, "nsdm", -0.13, 5.825, W + 0.13, 6.685)
-    rect(cell, "nwell", -0.2, 4.6, W + 0.2, 6.74)
+    rect(cell, "nsdm", -0.13, 0.625, W + 0.13, 4.6 + RISE)
+    rect(cell, "psdm", -0.13, 4.6 + RISE, W + 0.13, 5.825 + RISE)
+    rect(cell, "nsdm", -0.13, 5.825 + RISE, W + 0.13, 6.685 + RISE)
+    rect(cell, "nwell", -0.2, 4.6 + RISE, W + 0.2, 6.74 + RISE)
 
     # DEVICES
-    mos(cell, x0, 0.77, 1.5, 2, contacts=[2], reach={0: 0.3, 2: 0.3})                        # input
+    mos(cell, x0, 0.77, INPUT_W, 2, contacts=[2], reach={0: 0.3, 2: 0.3})                      # input
     hold = mos(cell, x0 + 1.47, 0.77, 0.42, 1, contacts=[0], reach={0: 0.3})                 # holding
-    switch = mos(cell, x0, 3.09, 1.0, 2, contacts=[0, 1, 2], reach={1: 2.1})                 # clock switch
-    load = mos(cell, x0, 4.90, 0.6, 2, contacts=[1], reach={0: 4.42, 2: 4.42})               # clock-powered pmos
+    switch = mos(cell, x0, 3.09 + RISE, 1.0, 2, contacts=[0, 1, 2], reach={1: 2.1 + RISE})                 # clock switch
+    load = mos(cell, x0, 4.90 + RISE, 0.6, 2, contacts=[1], reach={0: 4.42 + RISE, 2: 4.42 + RISE})               # clock-powered pmos
 
     # OUTPUT
     mcon(cell, hold[1], 0.98)
     hwire(cell, "met1", 0.59, hold[1] + 0.145, 0.98)
     via(cell, 0.75, 0.98)
     for cx in switch[0::2]:
-        mcon(cell, cx, 3.59)
-    hwire(cell, "met1", 0.59, switch[2] + 0.145, 3.59)
-    via(cell, 0.75, 3.59)
-    mcon(cell, load[1], 5.2)
-    hwire(cell, "met1", 0.59, load[1] + 0.145, 5.2)
-    via(cell, 0.75, 5.2)
-    vwire(cell, "met2", 0.75, 0.82, 5.36)
+        mcon(cell, cx, 3.59 + RISE)
+    hwire(cell, "met1", 0.59, switch[2] + 0.145, 3.59 + RISE)
+    via(cell, 0.75, 3.59 + RISE)
+    mcon(cell, load[1], 5.2 + RISE)
+    hwire(cell, "met1", 0.59, load[1] + 0.145, 5.2 + RISE)
+    via(cell, 0.75, 5.2 + RISE)
+    vwire(cell, "met2", 0.75, 0.82, 5.36 + RISE)
 
     # CROSS-COUPLED GATES
     # The holding gate leaves upwards on li, so its strap stays clear of the output strap at 0.98.
@@ -208,16 +212,16 @@ def latch_half():
     mcon(cell, hold[0], HOLD_Y)
     hwire(cell, "met1", GATE_X - 0.16, hold[0] + 0.175, HOLD_Y)
     via(cell, GATE_X, HOLD_Y)
-    mcon(cell, load[1], 5.835)
-    hwire(cell, "met1", GATE_X - 0.16, load[1] + 0.175, 5.835)
-    via(cell, GATE_X, 5.835)
-    vwire(cell, "met2", GATE_X, HOLD_Y - 0.16, 5.995)
+    mcon(cell, load[1], 5.835 + RISE)
+    hwire(cell, "met1", GATE_X - 0.16, load[1] + 0.175, 5.835 + RISE)
+    via(cell, GATE_X, 5.835 + RISE)
+    vwire(cell, "met2", GATE_X, HOLD_Y - 0.16, 5.995 + RISE)
 
     # INPUT GATE AND CLOCK
-    mcon(cell, x0 + 1.05, 2.605)
-    hwire(cell, "met1", x0, x0 + 1.225, 2.605)
-    rect(cell, "li", 1.0, 4.34, x0 + 0.1, 4.51)
-    mcon(cell, 1.1, 4.425)
+    mcon(cell, x0 + 1.05, D_GATE)
+    hwire(cell, "met1", x0, x0 + 1.225, D_GATE)
+    rect(cell, "li", 1.0, CK_BUS - 0.085, x0 + 0.1, CK_BUS + 0.085)
+    mcon(cell, 1.1, CK_BUS)
     return cell
 
 
@@ -225,18 +229,16 @@ def latch(half):
     cell = layout.create_cell("coqdiv8_latch")
     place(cell, half)
     place(cell, half, mirror=True)
-    hwire(cell, "met1", -CK_X - 0.16, CK_X + 0.16, 4.425)
+    hwire(cell, "met1", -CK_X - 0.16, CK_X + 0.16, CK_BUS)
 
     # Each output meets the other half's gates on its own jumper; the two differ only in height.
-    for x_out, x_gate, y in ((0.75, -GATE_X, HOLD_Y), (-0.75, GATE_X, 3.05)):
+    for x_out, x_gate, y in ((0.75, -GATE_X, HOLD_Y), (-0.75, GATE_X, 3.05 + RISE)):
         via(cell, x_out, y)
         via(cell, x_gate, y)
         hwire(cell, "met1", x_out, x_gate, y)
     return cell
 
 
-SLAVE_TO_MASTER, MASTER_TO_SLAVE, MASTER_Y = 1.9, 2.5, 8.2
-CK_BUS, D_GATE = 4.425, 2.605
 
 
 def stage(cell_latch):
@@ -246,15 +248,15 @@ def stage(cell_latch):
 
     # SLAVE TO MASTER
     for side in (1, -1):
-        vwire(cell, "met2", side * 0.75, 5.3, 7.08)
-        via(cell, side * 0.75, 6.92)
-        hwire(cell, "met1", side * 0.59, side * (SLAVE_TO_MASTER + 0.16), 6.92)
-        via(cell, side * SLAVE_TO_MASTER, 6.92)
-        vwire(cell, "met2", side * SLAVE_TO_MASTER, 6.76, MASTER_Y + D_GATE + 0.16)
+        vwire(cell, "met2", side * 0.75, 5.3 + RISE, 7.08 + RISE)
+        via(cell, side * 0.75, 6.92 + RISE)
+        hwire(cell, "met1", side * 0.59, side * (SLAVE_TO_MASTER + 0.16), 6.92 + RISE)
+        via(cell, side * SLAVE_TO_MASTER, 6.92 + RISE)
+        vwire(cell, "met2", side * SLAVE_TO_MASTER, 6.76 + RISE, MASTER_Y + D_GATE + 0.16)
         via(cell, side * SLAVE_TO_MASTER, MASTER_Y + D_GATE)
 
     # MASTER TO SLAVE, CROSSED
-    for side, y in ((1, 7.87), (-1, 7.42)):
+    for side, y in ((1, 7.87 + RISE), (-1, 7.42 + RISE)):
         vwire(cell, "met2", side * 0.75, y - 0.16, MASTER_Y + 0.9)
         via(cell, side * 0.75, y)
         hwire(cell, "met1", side * 0.59, -side * (MASTER_TO_SLAVE + 0.16), y)
@@ -458,7 +460,7 @@ def build():
     stage_cell = stage(latch(half))
     restore_cell, restore = restorer()
     taps, taps_info = tap_row()
-    stage_y, tap_y = 13.9, 29.4
+    stage_y, tap_y = 13.9, 29.4 + 2 * RISE
     jog_y = 8.0
     centres = [snap(clock_info["right"] + 1.8 + W + 10.0 * k) for k in range(3)]
 
@@ -490,12 +492,12 @@ def build():
 
         # SUPPLY STRAPS
         rails = {"vss": restore["rails"]["vss"] + [stage_y + 0.275, stage_y + MASTER_Y + 0.275],
-                 "vdd": restore["rails"]["vdd"] + [stage_y + 6.37, stage_y + MASTER_Y + 6.37]}
+                 "vdd": restore["rails"]["vdd"] + [stage_y + 6.37 + RISE, stage_y + MASTER_Y + 6.37 + RISE]}
         if k:
             rails["vss"].append(tap_y + 0.275)
             rails["vdd"].append(tap_y + taps_info["vdd"])
         # vss runs on the centre line between the two phases, vdd on the column edges.
-        height = tap_y + taps_info["top"] if k else stage_y + MASTER_Y + 6.63
+        height = tap_y + taps_info["top"] if k else stage_y + MASTER_Y + 6.63 + RISE
         straps = [("vss", x), ("vdd", x - W)] + ([("vdd", x + W)] if k == 2 else [])
         for net, strap in straps:
             vwire(top, "met2", strap, 0, height, 0.35)
@@ -512,8 +514,8 @@ def build():
     # CLOCK GENERATOR SUPPLY
     left = centres[0] - W
     hwire(top, "met1", -1.8, left, 0.275, 0.55)
-    hwire(top, "met1", -1.8, left, stage_y + MASTER_Y + 6.37, 0.52)
-    for net, x, ys in (("vss", -0.9, [0.275]), ("vdd", -1.4, [stage_y + MASTER_Y + 6.37])):
+    hwire(top, "met1", -1.8, left, stage_y + MASTER_Y + 6.37 + RISE, 0.52)
+    for net, x, ys in (("vss", -0.9, [0.275]), ("vdd", -1.4, [stage_y + MASTER_Y + 6.37 + RISE])):
         ys = sorted(ys + [y for name, y in clock_info["rails"] if name == net])
         ys = [y for i, y in enumerate(ys) if i == 0 or y - ys[i - 1] > 0.4]   # rails that touch share a via
         vwire(top, "met2", x, min(ys) - 0.2, max(ys) + 0.2, 0.35)

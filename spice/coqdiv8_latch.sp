@@ -1,7 +1,7 @@
 .subckt coqdiv8_latch d db ck q qb vdd vss
 * INPUT PAIR
-xmind sd d vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58        ; overturns the PMOS pair from a held-level input
-xmindb sdb db vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmind sd d vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        ; overturns the PMOS pair from a held-level input
+xmindb sdb db vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * CLOCK SWITCHES
 xmckd qb ck sd vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58        ; narrower than the input, its drain loads the output
