@@ -3,9 +3,11 @@ PYTHON ?= python3
 
 .PHONY: all signoff pytest test clean
 
-all: rtl
+all: rtl layout
 
 include mk/rtl.mk
+include mk/layout.mk
+include mk/records.mk
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

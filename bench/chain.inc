@@ -1,14 +1,7 @@
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vloadsupply vddl 0 {vdd}
+* VCO
+vrf rf_source 0 sin(0 {vpk} {fin})
 
-* TEST LOW
-vtest test_source 0 0
-rtest test_source test 1k
-
-.include $ROOT/bench/macro.inc
-
-.include $ROOT/bench/latch_start.inc
+.include $ROOT/bench/fixture.inc
 
 * RUN LENGTH
 .param tstop='periods*8/fin'

@@ -1,7 +1,7 @@
 .include $ROOT/spice/coqdiv8.sp
 
-* VCO THROUGH 50 OHM
-vrf rf_source 0 sin(0 {vpk} {fin})
+* 50 OHM SOURCE
+* The deck drives rf_source.
 rsource rf_source rf_in 50
 
 * SEL 00

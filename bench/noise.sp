@@ -23,7 +23,9 @@ cwamp amp 0 8f  ; estimated wire from the amplifier to the core
 * WIRES OF THE HELD STAGES
 * The held stages are built from the schematic blocks, which carry no wires,
 * so their output nets get the wiring capacitance of the same nets in the core.
-.param wire_n2=1f wire_n2b=1f wire_ck=5f wire_ckb=5f
+* The figures are the sums of Magic's capacitors on each net in the core's
+* extraction (signoff extract signoff/coqdiv8_core.toml coqdiv8_core).
+.param wire_n2=5.6f wire_n2b=5.67f wire_ck=14.01f wire_ckb=13.88f
 
 * SWITCHING POINTS
 * Each stage kind with its input tied to its output sits at its own trip point.
@@ -98,16 +100,36 @@ wrdata noise_tran.txt path_amp path_n1 path_n2 path_ck path_ckb
 * Each input is swept to find the level that puts the stage output at the
 * crossing voltage of that node, which is the trip point of the stage it
 * drives, or the CK/CKB crossing for the output pair.
+* A coarse sweep finds the level and a fine one around it resolves it. Every
+* point solves the whole deck, extracted cores included, and often needs gmin
+* stepping, so one fine sweep over the full range would take many minutes.
 alter vcross dc = tran1.cross_v
-dc vholdshared 0.3 1.4 0.5m
+dc vholdshared 0.3 1.4 10m
+let shared_error = v(xsharedset.xclkgen.n1) - op1.trip_pre_v
+meas dc near_shared_v when shared_error=0 cross=1
+let low = near_shared_v - 15m
+let high = near_shared_v + 15m
+dc vholdshared $&low $&high 0.25m
 let shared_error = v(xsharedset.xclkgen.n1) - op1.trip_pre_v
 meas dc hold_shared_v when shared_error=0 cross=1
 alter vholdshared dc = hold_shared_v
-dc vholdpre 0.3 1.4 0.5m
+
+dc vholdpre 0.3 1.4 10m
+let pre_error = v(pre_n2) - op1.trip_drive_v
+meas dc near_pre_v when pre_error=0 cross=1
+let low = near_pre_v - 15m
+let high = near_pre_v + 15m
+dc vholdpre $&low $&high 0.25m
 let pre_error = v(pre_n2) - op1.trip_drive_v
 meas dc hold_pre_v when pre_error=0 cross=1
 alter vholdpre dc = hold_pre_v
-dc vholddrive 0.3 1.4 0.5m
+
+dc vholddrive 0.3 1.4 10m
+let drive_error = v(drv_ck) - tran1.cross_v
+meas dc near_drive_v when drive_error=0 cross=1
+let low = near_drive_v - 15m
+let high = near_drive_v + 15m
+dc vholddrive $&low $&high 0.25m
 let drive_error = v(drv_ck) - tran1.cross_v
 meas dc hold_drive_v when drive_error=0 cross=1
 alter vholddrive dc = hold_drive_v

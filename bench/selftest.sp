@@ -15,6 +15,9 @@ rtest test_source test 1k
 vref ref_source 0 pulse(0 {vdd} 10n 500p 500p '0.5/fref-500p' '1/fref')
 rref ref_source ref_clk 1k
 
+* VCO
+vrf rf_source 0 sin(0 {vpk} {fin})
+
 .include $ROOT/bench/macro.inc
 
 * COUNTER CLOCK LOAD

@@ -9,6 +9,9 @@ vloadsupply vddl 0 pwl(0 0 50n {vdd})
 vtest test_source 0 0
 rtest test_source test 1k
 
+* VCO
+vrf rf_source 0 sin(0 {vpk} {fin})
+
 .include $ROOT/bench/macro.inc
 
 * LATCH NOISE
@@ -18,11 +21,11 @@ rtest test_source test 1k
 * current source on q as the noise input. The input-referred noise current,
 * integrated from 1 MHz to 10 GHz, is 0.84 uA rms. A gaussian trrandom current
 * of that sigma, redrawn every 50 ps, has about the same 10 GHz bandwidth. One
-* source sits on the master output m of each stage and draws from the run seed.
+* source sits on the slave output q of each stage and draws from the run seed.
 .param inoise_rms=0.84u
-inoise1 0 xdut.xcore.xdiv1.m trrandom(2 50p 0 {inoise_rms} 0)
-inoise2 0 xdut.xcore.xdiv2.m trrandom(2 50p 0 {inoise_rms} 0)
-inoise3 0 xdut.xcore.xdiv3.m trrandom(2 50p 0 {inoise_rms} 0)
+inoise1 0 xdut.xcore.q1 trrandom(2 50p 0 {inoise_rms} 0)
+inoise2 0 xdut.xcore.q2 trrandom(2 50p 0 {inoise_rms} 0)
+inoise3 0 xdut.xcore.q3 trrandom(2 50p 0 {inoise_rms} 0)
 
 * RUN LENGTH
 * Four output periods after 1 us and one more for the last crossing.

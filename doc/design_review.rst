@@ -4,7 +4,9 @@ Design review
 The plan was read by reviewers who had no part in it, each looking for one kind of failure
 (normal operation; limits, errors and mode changes; budgets) and working concrete cases by hand
 from the kit's model parameters and the sky130_fd_sc_hd Liberty. A second reading of the plan
-added R8. The table keeps each finding with the test or run that now covers it.
+added R8. The first cut's schematic was then run at the corners and crossings, and a fresh
+reading of the plan and circuits for the parts still to be built gave R9 to R18. The table keeps
+each finding with the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -21,16 +23,17 @@ added R8. The table keeps each finding with the test or run that now covers it.
      - serious
      - Rf Cc at least (1+A) x 10.5 ns, so Rf = 60 kohm and Cc = 3 pF. ss_cold carries the low
        passives and ff_hot the high ones. The AC bench prints A beside the corner.
-     - Row highpass_corner (bench inamp_ac) at every corner. The run with the other pairing of
-       passives and transistors is not done yet and is listed as pending.
+     - Row highpass_corner (bench inamp_ac) at every corner, with ss_hot holding the slow
+       transistors against high passives. The crossing run ``make crossings`` holds the fast
+       transistors against low passives (doc/crossings.md).
    * - R2
      - An inverter at its switching point integrates to about kT A/C. With 120 ps clock edges
        at ss_cold the path reached about 204 fs (-147.8 dBc/Hz).
      - serious
      - 70 fs for the amplifier and 120 fs for the clock generator (140 fs, -151.1 dBc/Hz), clock
        edges of at most 80 ps at ss_cold, at most three inverters from the amplifier to CK.
-     - Row noise_floor (bench noise) at tt and ss_cold. The bench prints each stage's share,
-       labelled as an estimate.
+     - Row noise_floor (bench noise) at tt, ss_cold and ss_hot. The bench prints each stage's
+       share, labelled as an estimate.
    * - R3
      - Reset release, the 160 ns window, the settling wait and the registering take 320 to
        400 ns after TEST rises, so a 300 ns run never sees COUNT or PASS.
@@ -44,8 +47,8 @@ added R8. The table keeps each finding with the test or run that now covers it.
        equals CKB on about half of the dice with no input and stage 1 oscillates.
      - minor
      - One shared inverter before the two complementary paths, so one offset sets both.
-     - A no-input mismatch run of the chain for the datasheet's idle current, not run yet and
-       listed as pending.
+     - Project row idle_quiet (bench idle) at every corner, and the no-input mismatch run of
+       ``make mismatch`` at tt and ff_hot (doc/mismatch.md).
    * - R5
      - In hold the high node droops by about 0.15 V over the 10 ns hold of stage 3 at 200 MHz
        and 85 C, and starts about 45 mV lower at 1.62 V.
@@ -81,4 +84,76 @@ added R8. The table keeps each finding with the test or run that now covers it.
      - serious
      - The noise bench drives the equaliser gates from DC sources at the crossing voltage,
        keeping every load, and fails when any measured node sits away from its crossing voltage.
-     - Project row noise_bias_offset (bench noise) at tt and ss_cold.
+     - Project row noise_bias_offset (bench noise) at tt, ss_cold and ss_hot.
+   * - R9
+     - At the slow process hot (1.62 V, 85 C) the first cut gave -147.8 dBc/Hz (amplifier
+       133 fs, clock generator stages 97, 100 and 72 fs), against -150 at the slow corners. The
+       plan held the noise at ss_cold alone, where it met by 0.13 dB.
+     - serious
+     - ss_hot (high passives) is a fourth corner, and the noise rows hold there. The amplifier
+       and clock generator were scaled together by 2.1, which gave -151.3 dBc/Hz at ss_hot on
+       the schematic at 2.16 mW (doc/noise.md).
+     - Row noise_floor at tt, ss_cold and ss_hot.
+   * - R10
+     - On the first cut's schematic the chain was slower at ss_hot than at ss_cold (fmax about
+       1.8 against 1.9 GHz), although a single inverter of the kit is slower cold.
+     - minor
+     - ss_hot is a corner, so divide_1g0 holds there on the extracted core too.
+     - Row divide_1g0 at ss_hot on the extracted core. The extracted fmax at both slow corners
+       is recorded in doc/fmax.md.
+   * - R11
+     - With no input every inverter ahead of the equaliser rests at its trip point, so the
+       macro draws more than while dividing (0.81 mA at tt and 2.6 mA at ff_hot on the first
+       cut).
+     - minor
+     - Published as the idle current. Parking the chain was dropped (R14).
+     - Project rows idle_current at tt and idle_quiet at every corner (bench idle), and the
+       no-input mismatch run of ``make mismatch``.
+   * - R12
+     - A full-swing criterion in the model predicts about 1.3 GHz at ss_cold against about
+       1.9 GHz on the transistors, so both ends of a 20 % bracket divide and no figure prints.
+     - serious
+     - The model uses the hand-over delay, and its bench widens the bracket in 20 % steps until
+       it holds a dividing and a failing end. The error is printed as a magnitude.
+     - Row model_fmax, not built yet and listed as pending.
+   * - R13
+     - The low-Vt PMOS has no model under L = 0.35 um, and a low-Vt NMOS alone moves the
+       amplifier's bias 50 mV or more from the shared inverter's trip point.
+     - serious if taken
+     - The amplifier and the shared inverter stay regular Vt at L = 0.15 um, and the floor is
+       reached by width.
+     - Rows noise_floor and noise_bias_offset.
+   * - R14
+     - Parking the idle chain by offsetting the shared inverter's trip point needs about 56 mV
+       at ff_hot, which is lost in weak inversion at ss_cold and costs about 0.6 dB of noise at
+       ss_hot.
+     - medium
+     - Dropped.
+     - None needed.
+   * - R15
+     - Under a layout fault a bench reaches only the nets labelled in the top cell, and the
+       chain benches set .ic on each stage's m, mb, q and qb, so the deck would crash instead of
+       failing a row.
+     - medium
+     - The core's top cell carries a text label on every net that a bench sets or probes.
+     - The planted layout fault, run once by hand (doc/failures.md).
+   * - R16
+     - Loading the amplifier alone to 70 fs needs a scale of 3.6 and puts the power at tt at
+       2.8 to 3.1 mW, where a uniform scale of about 2.1 gives 2.4 to 2.8 mW.
+     - medium
+     - Uniform scaling of the amplifier and clock generator, with the power at tt printed at
+       each step.
+     - Rows power and noise_floor. The steps are in doc/noise.md.
+   * - R17
+     - The model bench writes its own decks, and the extracted netlist is flat (x1/n becomes
+       x1_n), so probes with schematic names find no node once the core is drawn.
+     - minor
+     - Probe names are taken from the netlist that the sign-off supplies.
+     - Row model_fmax, not built yet and listed as pending.
+   * - R18
+     - The estimated loads on d2, d4 and d8 would leave with the core's wire capacitors, and
+       nothing loaded amp, which sets the 0.9 GHz gain at ss_cold.
+     - minor
+     - Estimated capacitors on amp (8 fF) and d2, d4 and d8 (3 fF) sit in spice/coqdiv8.sp and
+       in every testbench that wires the amplifier to the core.
+     - Rows divide_0g9_250mv at ss_cold and highpass_corner (benches sens and inamp_ac).

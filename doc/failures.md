@@ -61,3 +61,15 @@ synchroniser releases it, and an unknown synchroniser output takes the clearing 
   so the noise bench does that in a control block.
 - `.ic` on a node that does not exist, followed by a `{vdd}` value, gives an `.ic` syntax error.
   The latch nodes are the core nets q1 to q3 and each stage's m and mb.
+
+## Noise floor missed at the slow process hot (ss_hot)
+At ss, 1.62 V and 85 C the first cut gave -147.76 dBc/Hz against the specification's -150, with
+the amplifier at 134 fs and the clock generator stages at 97, 100 and 72 fs. Higher kT and slower
+edges there made it worse than ss_cold (-150.13), the only slow corner the first cut was judged at.
+The amplifier and every clock generator stage were scaled by 2.1 together, which gave
+-151.30 dBc/Hz at ss_hot on the schematic for 2.16 mW at tt (doc/noise.md).
+
+## Bias offset read as a unit error by the sign-off (tt)
+After the scaling the noise bench's largest bias offset at tt was 0.277 mV, and the sign-off
+refused the figure as possibly printed without its prefix, because it sat far under the 50 mV
+limit. The value is right, so the bench lists it as printed in mV.
