@@ -272,7 +272,8 @@ def test_figure_at_another_corner_fails(tmp_path):
 
 # ROWS THAT SIGNOFF COULD NOT JUDGE
 
-def test_unmeasured_row_keeps_its_printed_figures(tmp_path):
+def unmeasured_gain_run(tmp_path):
+    """A crossing run in which signoff judged the row gain at no corner; returns the log and its other lines."""
     write_config(tmp_path)
     write_crossing_run(tmp_path)
     spec = tmp_path / "run" / "spec"
@@ -282,7 +283,11 @@ def test_unmeasured_row_keeps_its_printed_figures(tmp_path):
     table.write_text(table.read_text().replace("| at least 4 | 3.5 |  | fast_low | 3.5 | 5 | missed on the schematic |",
                                                "| at least 4 |  |  |  |  |  | not measured |"))
     log = tmp_path / "run.log"
-    lines = [line for line in log.read_text().splitlines() if not line.startswith("row gain")]
+    return log, [line for line in log.read_text().splitlines() if not line.startswith("row gain")]
+
+
+def test_unmeasured_row_keeps_its_printed_figures(tmp_path):
+    log, lines = unmeasured_gain_run(tmp_path)
     lines += ["amp slow: peak=9, gain=5.25",
               "amp fast_low: ngspice had not finished after 30 minutes; see run.log",
               "row gain, not measured: 1 of 2 runs gave no value: at fast_low, ngspice had not finished "
@@ -295,16 +300,7 @@ def test_unmeasured_row_keeps_its_printed_figures(tmp_path):
 
 
 def test_garbled_printout_fails(tmp_path):
-    write_config(tmp_path)
-    write_crossing_run(tmp_path)
-    spec = tmp_path / "run" / "spec"
-    values = spec / "values.csv"
-    values.write_text("\n".join(line for line in values.read_text().splitlines() if not line.startswith("gain")) + "\n")
-    table = spec / "table.md"
-    table.write_text(table.read_text().replace("| at least 4 | 3.5 |  | fast_low | 3.5 | 5 | missed on the schematic |",
-                                               "| at least 4 |  |  |  |  |  | not measured |"))
-    log = tmp_path / "run.log"
-    lines = [line for line in log.read_text().splitlines() if not line.startswith("row gain")]
+    log, lines = unmeasured_gain_run(tmp_path)
     lines += ["amp slow: gain=5.2#5", "row gain, not measured: 1 of 2 runs gave no value"]
     log.write_text("\n".join(lines) + "\n")
     result, text = run_script(tmp_path, "crossings")

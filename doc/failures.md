@@ -73,3 +73,60 @@ The amplifier and every clock generator stage were scaled by 2.1 together, which
 After the scaling the noise bench's largest bias offset at tt was 0.277 mV, and the sign-off
 refused the figure as possibly printed without its prefix, because it sat far under the 50 mV
 limit. The value is right, so the bench lists it as printed in mV.
+
+## Extracted core twice as slow as its schematic (ss_hot)
+The first drawn core divided by 8 at ss_hot only up to 1.0 GHz, where the schematic without wires
+divided at 2.0 GHz. Scaling every extracted wiring capacitor by 0 and by 0.5 (the extraction
+simulated as a netlist) gave fmax above 2.0 GHz and about 1.3 GHz, so the wiring was the cause.
+About 7.5 fF sat on each latch output, with 2.2 fF between the two nets of each differential pair
+(m and mb, q and qb) and 3.7 fF between CK and CKB, whose lines ran 0.3 um apart over the whole
+column. The clock lines were moved to 3.6 um either side of the column centre, the vss strap was
+put between q and qb, the restorer outputs were spread and the cross-coupled gate line was moved
+away from the output line. That cut the pair coupling to 1.7 to 1.8 fF and brought fmax at ss_hot
+to 1.1 GHz.
+
+## Extracted core failed at fs and under mismatch (fs, 85 C, 1.62 V)
+On that layout the divider stopped at fs, 85 C and 1.62 V, divided by 12 at fs, -40 C, and one of
+50 mismatch samples at ss_hot did not divide at 0.9 GHz and 250 mVpp, while the schematic passed
+all three. Stage 1 toggled irregularly. With the extraction simulated as a netlist at fs, 85 C, a
+PMOS pair 1.5 times wider and a holding pair twice as wide still failed, a PMOS pair at 0.75
+times divided but lowered fmax at ss_hot, and an input pair 1.33 times wider divided and raised
+fmax. The latch input pair is now 4 um (two fingers of 2 um), so it overturns the PMOS pair
+against the wiring. The drawn core then divides at both fs crossings, and fmax is 1.2 GHz at
+ss_hot and 1.1 GHz at ss_cold (doc/fmax.md).
+
+## Unequal clock feeds to stage 1 (layout)
+After the clock lines moved out, the ck track from the clock generator ran 7.2 um further than
+the ckb track, and ck carried 13.5 fF of wire against 12.3 fF on ckb. The ckb track now runs on
+past its line as far as the ck track. The two read 14.0 and 13.9 fF.
+
+## Layout rule errors met while drawing
+- Tap contacts at a 0.34 um pitch left 0.17 um between mcons against the 0.19 um rule (KLayout
+  ct.2, Magic mcon.2). The tap contact pitch is 0.36 um.
+- At a clock generator scale of 0.8 the pass gate's source and drain straps came within 0.14 um
+  on a 0.84 um finger. The straps sit 0.215 um inside the diff edges, which needs fingers of at
+  least 0.83 um.
+- At a scale of 2.0 two vias on touching rails merged into one oversize via. Rails that touch
+  share one via.
+- Reordering the clock feed tracks left 0.08 um between an incoming and an outgoing clock line at
+  the same x. The original order was kept.
+
+## Probes inside a stage lost on the extracted core (chain)
+The chain testbenches place the macro, which places the core, and the sign-off renames a net
+inside a stage (xdiv1.m becomes xdiv1_m) only for a core placed in the deck itself. The .ic on
+xdut.xcore.xdiv1.m then gave an .ic syntax error. The start state is now set on the slave outputs
+q1 to q3 alone, which are nets of the core and keep their names, and the start-up noise currents
+sit on the same nets.
+
+## Noise testbench slow on the extracted core (every noise corner)
+With the extracted cores in the deck, each point of the three DC sweeps that find the held
+levels needed gmin stepping, and one run took over 14 minutes, or timed out at 30 minutes at ff,
+-40 C. A 10 mV sweep now finds each level and a 0.25 mV sweep over 30 mV around it resolves it,
+and a run takes about 4 minutes.
+
+## One-off idle flips in the schematic mismatch run (ff_hot)
+In a 50-sample no-input mismatch run of the schematic at ff_hot, two samples each showed a single
+DIV_OUT crossing, and a rerun to 5 us showed one flip and then a quiet output. Three samples at tt
+and three at ff_hot rested with CK and CKB less than 1.0 V apart (least 0.35 V) without
+oscillating. The same run on the extracted core showed neither. The row idle_quiet counts any
+crossing, so a leakage flip from the start state would also fail it.
