@@ -2,15 +2,15 @@
 """Highest input frequency that divides by 8, from a frequency sweep of the fast bench."""
 
 import argparse
-import csv
 import math
 import re
 import sys
 from pathlib import Path
 
 RATIO_LOW, RATIO_HIGH = 7.99, 8.01
-WHERE = re.compile(r"^(?P<corner>\S+) fin=(?P<frequency>[0-9.]+)g(?: \S+)*$")
-NOTHING = re.compile(r"^fast (?P<corner>\S+) fin=(?P<frequency>[0-9.]+)g(?: \S+)*: the measure .* found nothing")
+POINT = re.compile(r"^fast (?P<corner>\S+) fin=(?P<frequency>[0-9.]+)g(?: \S+)*: (?P<rest>.*)$")
+RATIO = re.compile(r"(?:^|, )ratio=(?P<ratio>\S+?)(?:,|$)")
+STOPPED = re.compile(r"^the measure .* found nothing")
 
 
 class SweepError(Exception):
@@ -19,35 +19,42 @@ class SweepError(Exception):
 
 # READERS
 
-def read_ratios(path):
-    """{(corner, frequency in GHz): (ratio, netlist)} from signoff's spec/values.csv."""
+def read_points(path):
+    """{(corner, frequency in GHz): ratio, or None where the ratio measure found no edges}, from signoff sim's output."""
     if not path.is_file():
         raise SweepError(f"{path} is missing")
-    ratios = {}
-    with path.open(newline="") as file:
-        reader = csv.DictReader(file)
-        if reader.fieldnames is None or not {"row", "where", "value", "netlist"} <= set(reader.fieldnames):
-            raise SweepError(f"{path} lacks the columns row, where, value and netlist")
-        for line in reader:
-            match = WHERE.match(line["where"] or "")
-            if not match:
-                raise SweepError(f"{path} line {reader.line_num}: '{line['where']}' names no corner and fin")
-            try:
-                ratio = float(line["value"])
-            except (TypeError, ValueError):
-                raise SweepError(f"{path} line {reader.line_num}: {line['value']!r} is not a number") from None
-            if not math.isfinite(ratio):
-                raise SweepError(f"{path} line {reader.line_num}: the ratio is not finite")
-            ratios[match["corner"], float(match["frequency"])] = (ratio, line["netlist"])
-    return ratios
+    points = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        match = POINT.match(line)
+        if not match:
+            continue
+        point = (match["corner"], float(match["frequency"]))
+        if STOPPED.match(match["rest"]):
+            points[point] = None
+            continue
+        ratio = RATIO.search(match["rest"])
+        if not ratio:
+            raise SweepError(f"{path} line {number}: no ratio and no stopped measure in '{line[:80]}'")
+        try:
+            value = float(ratio["ratio"])
+        except ValueError:
+            raise SweepError(f"{path} line {number}: ratio {ratio['ratio']!r} is not a number") from None
+        if not math.isfinite(value):
+            raise SweepError(f"{path} line {number}: the ratio is not finite")
+        points[point] = value
+    if not points:
+        raise SweepError(f"{path} holds no point of the fast bench")
+    return points
 
 
-def read_stopped(path):
-    """Points whose ratio measure found no edges, from the signoff sim log."""
-    if not path.is_file():
-        raise SweepError(f"{path} is missing")
-    return {(match["corner"], float(match["frequency"]))
-            for match in map(NOTHING.match, path.read_text().splitlines()) if match}
+def read_netlist(folder):
+    """Whether the run simulated the core's extraction or its schematic, from the netlists it wrote."""
+    netlists = Path(folder) / "netlists"
+    if (netlists / "coqdiv8_core.schematic.spice").is_file():
+        return "schematic"
+    if (netlists / "coqdiv8_core.spice").is_file():
+        return "extracted"
+    raise SweepError(f"{netlists} holds no netlist of coqdiv8_core")
 
 
 # SWEEP
@@ -64,34 +71,31 @@ def fmax(frequencies, divides):
     raise SweepError(f"every frequency up to {last:g} GHz divides, so the sweep holds no failing end")
 
 
-def evaluate(ratios, stopped, corners, frequencies):
+def evaluate(points, corners, frequencies):
     results = {}
     for corner in corners:
-        divides, netlists = {}, set()
+        divides = {}
         for frequency in frequencies:
-            point = (corner, frequency)
-            if point in ratios:
-                ratio, netlist = ratios[point]
-                divides[frequency] = RATIO_LOW <= ratio <= RATIO_HIGH
-                netlists.add(netlist)
-            elif point in stopped:
-                divides[frequency] = False
-            else:
-                raise SweepError(f"{corner} at {frequency:g} GHz has neither a ratio nor a measure that found no edges")
-        results[corner] = (*fmax(frequencies, divides), ", ".join(sorted(netlists)))
+            if (corner, frequency) not in points:
+                raise SweepError(f"{corner} at {frequency:g} GHz has no line in the run's output")
+            ratio = points[corner, frequency]
+            divides[frequency] = ratio is not None and RATIO_LOW <= ratio <= RATIO_HIGH
+        results[corner] = fmax(frequencies, divides)
     return results
 
 
-def table(results, command):
+def table(results, netlist, command):
     lines = [f"<!-- Generated by records/fmax.py from `{command}`; do not edit. -->", "",
-             "| corner | highest dividing input | first failing input | netlist |", "|---|---|---|---|"]
-    lines += [f"| {corner} | {high:g} GHz | {low:g} GHz | {netlist} |" for corner, (high, low, netlist) in results.items()]
+             f"The divide ratio of the fast bench (the whole chain at 600 mVpp), swept in input frequency, with the core "
+             f"from its {netlist} netlist and the amplifier and output select from their schematics.", "",
+             "| corner | highest dividing input | first failing input |", "|---|---|---|"]
+    lines += [f"| {corner} | {high:g} GHz | {low:g} GHz |" for corner, (high, low) in results.items()]
     return "\n".join(lines) + "\n"
 
 
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", required=True, help="signoff sim output folder")
+    parser.add_argument("--run", required=True, help="signoff sim output folder, for its netlists")
     parser.add_argument("--log", required=True, help="signoff sim standard output")
     parser.add_argument("--corners", required=True, help="corners, with commas")
     parser.add_argument("--frequencies", required=True, help="input frequencies in GHz, with commas")
@@ -103,13 +107,13 @@ def main(argv):
             frequencies = [float(word.removesuffix("g")) for word in args.frequencies.split(",")]
         except ValueError:
             raise SweepError(f"'{args.frequencies}' is not a list of frequencies") from None
-        results = evaluate(read_ratios(Path(args.run) / "spec" / "values.csv"), read_stopped(Path(args.log)),
-                           args.corners.split(","), frequencies)
+        results = evaluate(read_points(Path(args.log)), args.corners.split(","), frequencies)
+        netlist = read_netlist(args.run)
     except SweepError as error:
         print(f"error: fmax not found: {error}", file=sys.stderr)
         return 1
-    Path(args.out).write_text(table(results, args.command))
-    for corner, (high, low, _) in results.items():
+    Path(args.out).write_text(table(results, netlist, args.command))
+    for corner, (high, low) in results.items():
         print(f"fmax {corner}: divides up to {high:g} GHz, fails at {low:g} GHz")
     return 0
 
