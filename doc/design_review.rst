@@ -98,9 +98,10 @@ each finding with the test or run that now covers it.
      - On the first cut's schematic the chain was slower at ss_hot than at ss_cold (fmax about
        1.8 against 1.9 GHz), although a single inverter of the kit is slower cold.
      - minor
-     - ss_hot is a corner, so divide_1g0 holds there on the extracted core too.
+     - ss_hot is a corner, so divide_1g0 holds there on the extracted core too. On the
+       extracted core ss_cold is now the slower of the two (1.1 against 1.2 GHz).
      - Row divide_1g0 at ss_hot on the extracted core. The extracted fmax at both slow corners
-       is recorded in doc/fmax.md.
+       is recorded in doc/fmax.md (``make fmax``).
    * - R11
      - With no input every inverter ahead of the equaliser rests at its trip point, so the
        macro draws more than while dividing (0.81 mA at tt and 2.6 mA at ff_hot on the first
@@ -136,7 +137,9 @@ each finding with the test or run that now covers it.
        failing a row.
      - medium
      - The core's top cell carries a text label on every net that a bench sets or probes.
-     - The planted layout fault, run once by hand (doc/failures.md).
+     - The planted layout fault ckb_feed_via (signoff/coqdiv8_core.toml). Run once by hand on a
+       faulted copy, the core testbench ran to its end and failed its row (no fifth DIV_OUT edge)
+       rather than crashing, and the sign-off's faults check runs it on every landing.
    * - R16
      - Loading the amplifier alone to 70 fs needs a scale of 3.6 and puts the power at tt at
        2.8 to 3.1 mW, where a uniform scale of about 2.1 gives 2.4 to 2.8 mW.

@@ -14,7 +14,12 @@ xen8 en8b vss vss vdd vdd en8 sky130_fd_sc_hd__inv_1
 * One small gate on each tap, so the restorers see the same light load whatever is selected.
 xbuf2 d2 vss vss vdd vdd d2b sky130_fd_sc_hd__inv_1
 xbuf4 d4 vss vss vdd vdd d4b sky130_fd_sc_hd__inv_1
-xbuf8 d8 vss vss vdd vdd d8b sky130_fd_sc_hd__inv_1
+
+* The d8 buffer and the output driver are skewed to delay the rising edge of DIV_OUT.
+* The last restorer leads its rising edge by its overlap, which left the divide-by-8 output
+* 54.5 % high at ss_cold, and the two slow pull-ups and pull-downs take that back.
+xmbuf8n d8b d8 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; long channel, slows the fall of d8b
+xmbuf8p d8b d8 vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TRANSMISSION GATES
 xmn2 d2b en2 mux vss sky130_fd_pr__nfet_01v8 l=0.15 w=0.65 ad=0.1885 as=0.1885 pd=1.88 ps=1.88  ; same as the inv_1 pull-down ahead of it
@@ -26,7 +31,8 @@ xmp8 d8b en8b mux vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.0 ad=0.29 as=0.29 pd=2.
 cwmux mux vss 2f  ; estimated wire load
 
 * OUTPUT DRIVER
-xdrive mux vss vss vdd vdd div_out sky130_fd_sc_hd__inv_2
+xmdriven div_out mux vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmdrivep div_out mux vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  ; under the NMOS, slows the rise of DIV_OUT
 cwout div_out vss 10f  ; estimated wire load
 
 * COUNTER CLOCK GATE

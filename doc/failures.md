@@ -130,3 +130,12 @@ DIV_OUT crossing, and a rerun to 5 us showed one flip and then a quiet output. T
 and three at ff_hot rested with CK and CKB less than 1.0 V apart (least 0.35 V) without
 oscillating. The same run on the extracted core showed neither. The row idle_quiet counts any
 crossing, so a leakage flip from the start state would also fail it.
+
+## Output duty near its limit on the extracted core (ss_cold)
+With the drawn core, DIV_OUT was 54.5 % high at 0.9 GHz at ss_cold (54.2 % at sf, -40 C), against
+the 55 % limit, so the ten-sample mismatch row had almost no room. The last restorer leads its
+rising edge by the overlap that the next stage needs, which left d8 52.9 % high, and the output
+select's inv_1 and inv_2 added 1.6 %. A buf_2 in place of the inv_2 inverted the error to 45.2 %.
+The d8 buffer now has a long-channel NMOS (0.42/0.5 um) and the output driver a PMOS narrower
+than its NMOS, which delays the rising edge of DIV_OUT. The duty is 49.3 to 50.9 % at the four
+corners and 49.9 to 51.3 % over ten mismatch samples at ss_cold.
