@@ -92,7 +92,8 @@ each finding with the test or run that now covers it.
      - serious
      - ss_hot (high passives) is a fourth corner, and the noise rows hold there. The amplifier
        and clock generator were scaled together by 2.1, which gave -151.3 dBc/Hz at ss_hot on
-       the schematic at 2.16 mW (doc/noise.md).
+       the schematic at 2.16 mW, and -150.55 dBc/Hz at 2.54 mW with the core extracted
+       (doc/noise.md).
      - Row noise_floor at tt, ss_cold and ss_hot.
    * - R10
      - On the first cut's schematic the chain was slower at ss_hot than at ss_cold (fmax about
