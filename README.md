@@ -80,8 +80,14 @@ power row at tt and the idle current has no limit of its own.
   because the amplifier and the clock generator inverters ahead of the equaliser rest at their
   trip points. Over 50 mismatch samples it is 1.23 to 1.64 mA at tt and 4.56 to 6.02 mA at
   ff_hot, and DIV_OUT stays quiet in every sample (doc/mismatch.md, `make mismatch`).
-- The crossings of the specification's ranges (doc/crossings.md, `make crossings`) and the
-  50-sample mismatch records (doc/mismatch.md) are runs outside CI, each named in its file.
+- The crossings of the specification's ranges (doc/crossings.md, `make crossings`), the
+  50-sample mismatch records (doc/mismatch.md) and the fmax sweep (doc/fmax.md) are runs outside
+  CI, each named in its file. The crossings ran on the circuits of commit f58fb47 and every
+  specification row holds at every crossing, except power at ff with 1.98 V (4.5 and 6.8 mW),
+  which the specification sets at tt alone, and the stretch noise floor. The mismatch records and
+  the fmax sweep ran on commit a69c9b1, before the output select's d8 buffer and driver were
+  skewed for duty (3c2851b), and were not run again after that change, which touches neither the
+  core nor the divide ratio's measure at the 90 % rising edge.
 
 Items that are not built or not met stand in signoff/pending, which CI prints. The whole CI run
 took 7.4 minutes of wall time on 8 cores, with the spec check of signoff/coqdiv8.toml at 377 s.

@@ -18,14 +18,14 @@ Each row is judged at every corner of the run, also where the specification sets
 
 | Row | Set at | Limit | Unit | ff_hot_1v62 | ff_cold_1v98 | sf_cold_1v62 | sf_hot_1v62 | fs_cold_1v62 | fs_hot_1v62 | ff_hot_passives_low | Outside | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| function_tt | tt | at least 7.99, at most 8.01 |  | 8.0003 | 8.0024 | 8.0021 | 8.0007 | 8.0003 | 7.9999 | 8.0005 | 0 of 7 | met on the schematic |
-| divide_1g0 | every corner | at least 7.99, at most 8.01 |  | 8.0003 | 8.0024 | 8.0021 | 8.0007 | 8.0003 | 7.9999 | 8.0005 | 0 of 7 | met on the schematic |
-| divide_0g9_250mv | every corner | at least 7.99, at most 8.01 |  | 8.0001 | 8.0003 | 8 | 8.0007 | 8.0007 | 8.0013 | 8.0001 | 0 of 7 | met on the schematic |
-| divide_200m_hold | every corner | at least 7.99, at most 8.01 |  | 8.0001 | 8.0003 | 8.0004 | 8.0003 | 8.0001 | 8 | 8 | 0 of 7 | met on the schematic |
+| function_tt | tt | at least 7.99, at most 8.01 |  | 8.0002 | 8.0012 | 8.0021 | 8.0007 | 8.0004 | 7.9999 | 8.0005 | 0 of 7 | met on the schematic |
+| divide_1g0 | every corner | at least 7.99, at most 8.01 |  | 8.0002 | 8.0012 | 8.0021 | 8.0007 | 8.0004 | 7.9999 | 8.0005 | 0 of 7 | met on the schematic |
+| divide_0g9_250mv | every corner | at least 7.99, at most 8.01 |  | 8.0002 | 8.0001 | 8.0002 | 8.0006 | 8.0007 | 8.0013 | 8.0002 | 0 of 7 | met on the schematic |
+| divide_200m_hold | every corner | at least 7.99, at most 8.01 |  | 8.0001 | 8.0002 | 8.0004 | 8.0003 | 8.0002 | 8 | 8 | 0 of 7 | met on the schematic |
 | noise_floor | tt, ss_cold, ss_hot | at most -150 | dBc/Hz | -153.53 | -157.57 | -153.5 | -152.05 | -154.19 | -152.53 | -155.09 | 0 of 7 | met on the schematic |
 | noise_floor_stretch | tt, ss_cold, ss_hot | at most -155 | dBc/Hz | -153.53 | -157.57 | -153.5 | -152.05 | -154.19 | -152.53 | -155.09 | 5 of 7 | missed on the schematic (stretch) |
-| duty_cycle | every corner | at least 45, at most 55 | % | 52.044 | 51.532 | 54.183 | 52.825 | 52.903 | 52.492 | 51.408 | 0 of 7 | met on the schematic |
-| power | tt | at most 3 | mW | 2.5199 | 4.5508 | 1.4203 | 1.8682 | 1.506 | 2.1018 | 6.7582 | 2 of 7 | missed on the schematic |
+| duty_cycle | every corner | at least 45, at most 55 | % | 49.283 | 49.95 | 51.174 | 49.508 | 50.131 | 49.108 | 49.316 | 0 of 7 | met on the schematic |
+| power | tt | at most 3 | mW | 2.5192 | 4.5513 | 1.4204 | 1.868 | 1.507 | 2.1021 | 6.7593 | 2 of 7 | missed on the schematic |
 | highpass_corner | every corner | at most 20 | MHz | 6.7305 | 7.5854 | 8.9763 | 9.2499 | 9.6319 | 9.518 | 8.3894 | 0 of 7 | met on the schematic |
 | inamp_stability | every corner | at least 45 | deg | 97.411 | 97.042 | 94.68 | 95.217 | 94.706 | 95.15 | 97.94 | 0 of 7 | met |
 | inamp_startup | every corner | at most 1000 | ns | 120.9 | 96.983 | 81.425 | 91.574 | 93.956 | 110.33 | 84.196 | 0 of 7 | met on the schematic |
