@@ -12,7 +12,4 @@ vrf rf_source 0 sin(0 {vpk} {fin})
 .tran {tmax} {tstop} 0 {tmax}
 .save v(div_out) i(vsupply)
 
-* DIVIDE RATIO FROM 90 % RISING CROSSINGS
-.meas tran t_first when v(div_out)='0.9*vdd' rise=5
-.meas tran t_last when v(div_out)='0.9*vdd' rise=9
-.meas tran ratio param='(t_last-t_first)/4*fin'
+.include $ROOT/bench/ratio.inc

@@ -33,8 +33,5 @@ xload div_out 0 0 0 vddl vddl qload sky130_fd_sc_hd__dfxtp_1
 .tran 20p {periods*8/fin} 0 20p
 .save v(div_out)
 
-* DIVIDE RATIO FROM 90 % RISING CROSSINGS
-.meas tran t_first when v(div_out)='0.9*vdd' rise=5
-.meas tran t_last when v(div_out)='0.9*vdd' rise=9
-.meas tran ratio param='(t_last-t_first)/4*fin'
+.include $ROOT/bench/ratio.inc
 .end

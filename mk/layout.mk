@@ -1,7 +1,6 @@
 # CORE LAYOUT
 
 PYTHON_EXE ?= python3
-KLAYOUT ?= klayout
 
 .PHONY: layout layout-png
 layout: build/gds/coqdiv8_core.gds
