@@ -28,7 +28,8 @@ RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV
 ## Results
 
 The figures below come from one CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean
-clone of commit f58fb47, with ../shared beside it. It ended with exit 0, SIGNOFF OPEN for
+clone of commit 16f6c82, with ../shared beside it. An earlier run on f58fb47, before the chain and
+core testbenches shared their ratio measure, gave the same figures to the last digit. It ended with exit 0, SIGNOFF OPEN for
 signoff/coqdiv8.toml (lock and faults passed, 17 of 23 spec items passed, the six open items are
 model_fmax and the five logic and flow rows, not built) and SIGNOFF PASS for
 signoff/coqdiv8_core.toml. Every chain-level figure simulates the core from its extraction
@@ -90,7 +91,7 @@ power row at tt and the idle current has no limit of its own.
   core nor the divide ratio's measure at the 90 % rising edge.
 
 Items that are not built or not met stand in signoff/pending, which CI prints. The whole CI run
-took 7.4 minutes of wall time on 8 cores, with the spec check of signoff/coqdiv8.toml at 377 s.
+took 7.5 minutes of wall time on 8 cores, with the spec check of signoff/coqdiv8.toml at 379 s.
 
 ## Layout
 

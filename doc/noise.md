@@ -26,7 +26,7 @@ extraction. The power is that of the chain bench at 1.0 GHz and tt.
 - (b) `signoff sim signoff/coqdiv8.toml noise --corner C` at each noise corner and
   `signoff sim signoff/coqdiv8.toml chain --corner tt`, on the schematic with the wire estimates
   of the core removed and 8 fF on amp.
-- (c) The CI run of commit f58fb47 named in the README, with the core extracted (capacitance only)
+- (c) The CI run of commit 16f6c82 named in the README, with the core extracted (capacitance only)
   and the held noise stages loaded by the extracted wiring of n2, n2b, ck and ckb.
 
 The first step meets -151 dBc/Hz at every noise corner on the schematic with the power at tt at
