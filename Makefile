@@ -8,6 +8,7 @@ all: rtl layout
 include mk/rtl.mk
 include mk/layout.mk
 include mk/records.mk
+include mk/flow.mk
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

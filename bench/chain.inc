@@ -2,6 +2,7 @@
 vrf rf_source 0 sin(0 {vpk} {fin})
 
 .include $ROOT/bench/fixture.inc
+.include $ROOT/bench/sel00.inc
 
 * RUN LENGTH
 .param tstop='periods*8/fin'

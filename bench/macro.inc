@@ -4,12 +4,6 @@
 * The deck drives rf_source.
 rsource rf_source rf_in 50
 
-* SEL 00
-vsel0 sel0_source 0 0
-rsel0 sel0_source sel0 1k
-vsel1 sel1_source 0 0
-rsel1 sel1_source sel1 1k
-
 * MACRO AND ONE FLIP-FLOP CLOCK PIN ON DIV_OUT
 xdut rf_in sel0 sel1 test div_out cnt_clk vdd 0 coqdiv8
 xload div_out 0 0 0 vddl vddl qload sky130_fd_sc_hd__dfxtp_1

@@ -19,6 +19,7 @@ rref ref_source ref_clk 1k
 vrf rf_source 0 sin(0 {vpk} {fin})
 
 .include $ROOT/bench/macro.inc
+.include $ROOT/bench/sel00.inc
 
 * COUNTER CLOCK LOAD
 * The counter's ten CNT_CLK flip-flops are modelled by their clock pin capacitance.

@@ -13,6 +13,7 @@ rtest test_source test 1k
 vrf rf_source 0 sin(0 {vpk} {fin})
 
 .include $ROOT/bench/macro.inc
+.include $ROOT/bench/sel00.inc
 
 * LATCH NOISE
 * There is no .ic, so a noiseless run could keep each symmetric stage balanced.

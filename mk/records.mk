@@ -48,3 +48,47 @@ fmax:
 	$(FMAX_RUN) -j $(JOBS) --out $(RECORDS)/fmax > $(RECORDS)/fmax.log 2>&1 || true
 	$(PYTHON) records/fmax.py --run $(RECORDS)/fmax --log $(RECORDS)/fmax.log --corners $(FMAX_CORNERS) \
 		--frequencies $(FMAX_FREQUENCIES) --command "make fmax" --out doc/fmax.md
+
+comma := ,
+
+# SWEEPS TABULATED BY records/sweep.py
+# $(call sweep,NAME,BENCH,CORNERS,AT,FIGURES,CAPTION,OPTIONS) runs signoff sim into build/records/NAME
+# and writes doc/NAME.md and doc/records/NAME.csv. The table is written before signoff's
+# status is passed on, so a miss is recorded and still fails the target.
+define sweep
+	@mkdir -p $(RECORDS) doc/records
+	@{ signoff sim signoff/coqdiv8.toml $(2) --corner $(3) $(foreach setting,$(4),--at $(setting)) --samples 0 $(7) \
+		-j $(JOBS) --out $(RECORDS)/$(1); echo $$? > $(RECORDS)/$(1).status; } > $(RECORDS)/$(1).log 2>&1
+	$(PYTHON) records/sweep.py --bench $(2) --log $(RECORDS)/$(1).log --corners $(3) $(foreach setting,$(4),--at $(setting)) \
+		--figures $(5) --command "make $(1)" --caption "$(6)" --markdown doc/$(1).md --csv doc/records/$(1).csv
+endef
+
+MODEL_FIGURES := fmax_model_ghz,fmax_dividing_ghz,fmax_failing_ghz,fmax_error_pct,restore_ps,handover_master_ps,handover_slave_ps,slew_ps
+
+.PHONY: fmax_supply model_schematic power low_frequency noise_split
+
+fmax_supply:
+	$(call sweep,fmax_supply,model,tt$(comma)ss_cold$(comma)ss_hot$(comma)ff_hot,vdd=1.62$(comma)1.8$(comma)1.98,$(MODEL_FIGURES),\
+		The model bench at each corner's process and temperature and three supplies$(comma) with the core from its extraction.)
+	@exit $$(cat $(RECORDS)/fmax_supply.status)
+
+model_schematic:
+	$(call sweep,model_schematic,model,tt$(comma)ss_cold$(comma)ss_hot$(comma)ff_hot,,$(MODEL_FIGURES),\
+		The model bench at the four corners with the core from its schematic$(comma) a check of the model's form on a netlist that did not set its constant.,--schematic)
+	@exit $$(cat $(RECORDS)/model_schematic.status)
+
+power:
+	$(call sweep,power,chain,tt,fin=0.2g$(comma)0.5g$(comma)0.8g$(comma)1.0g$(comma)1.2g$(comma)1.5g$(comma)1.8g,power_mw$(comma)ratio,\
+		The chain bench at tt against input frequency$(comma) 600 mVpp$(comma) TEST low$(comma) SEL 00$(comma) with the core from its extraction.)
+	@exit $$(cat $(RECORDS)/power.status)
+
+# The lowest frequencies are expected to miss the row, so signoff's status is not passed on.
+# records/sweep.py still refuses a point with no line in the output.
+low_frequency:
+	$(call sweep,low_frequency,hold,ff_hot,fin=20meg$(comma)50meg$(comma)100meg$(comma)150meg,ratio$(comma)hold_margin_mv,\
+		The hold bench at ff_hot against input frequency$(comma) 600 mVpp$(comma) with the core from its extraction. A ratio other than 8 or no value means the dynamic hold failed.)
+
+noise_split:
+	$(call sweep,noise_split,noise,tt$(comma)ss_cold$(comma)ss_hot,,floor_dbc_hz$(comma)jitter_fs$(comma)sigma_amp_fs$(comma)sigma_shared_fs$(comma)sigma_pre_fs$(comma)sigma_drive_fs,\
+		The noise bench at the three noise corners with the clock generator loads from the extraction. Estimate from .noise of each stage at its switching point.)
+	@exit $$(cat $(RECORDS)/noise_split.status)

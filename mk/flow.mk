@@ -1,0 +1,2 @@
+.PHONY: flow
+flow: ; $(PYTHON) flow/run.py

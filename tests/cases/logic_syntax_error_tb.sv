@@ -1,0 +1,5 @@
+module logic_syntax_error_tb;
+  initial begin
+    $display("failures = 0")
+  end
+endmodule
