@@ -53,14 +53,16 @@ comma := ,
 
 # SWEEPS TABULATED BY records/sweep.py
 # $(call sweep,NAME,BENCH,CORNERS,AT,FIGURES,CAPTION,OPTIONS) runs signoff sim into build/records/NAME
-# and writes doc/NAME.md and doc/records/NAME.csv. The table is written before signoff's
+# and writes doc/NAME.md and doc/records/NAME.csv, naming the commit that the run started on. The table is written before signoff's
 # status is passed on, so a miss is recorded and still fails the target.
 define sweep
 	@mkdir -p $(RECORDS) doc/records
+	$(PYTHON) records/sweep.py commit > $(RECORDS)/$(1).commit
 	@{ signoff sim signoff/coqdiv8.toml $(2) --corner $(3) $(foreach setting,$(4),--at $(setting)) --samples 0 $(7) \
 		-j $(JOBS) --out $(RECORDS)/$(1); echo $$? > $(RECORDS)/$(1).status; } > $(RECORDS)/$(1).log 2>&1
 	$(PYTHON) records/sweep.py --bench $(2) --log $(RECORDS)/$(1).log --corners $(3) $(foreach setting,$(4),--at $(setting)) \
-		--figures $(5) --command "make $(1)" --caption "$(6)" --markdown doc/$(1).md --csv doc/records/$(1).csv
+		--figures $(5) --command "make $(1)" --caption "$(6)" --markdown doc/$(1).md --csv doc/records/$(1).csv \
+		--commit $(RECORDS)/$(1).commit
 endef
 
 MODEL_FIGURES := fmax_model_ghz,fmax_dividing_ghz,fmax_failing_ghz,fmax_error_pct,restore_ps,handover_master_ps,handover_slave_ps,slew_ps
@@ -77,10 +79,11 @@ model_schematic:
 		The model bench at the four corners with the core from its schematic$(comma) a check of the model's form on a netlist that did not set its constant.,--schematic)
 	@exit $$(cat $(RECORDS)/model_schematic.status)
 
+# The power row is set at 1.0 GHz, so the higher frequencies may miss it and signoff's status is not
+# passed on. records/sweep.py still refuses a point with no line in the output.
 power:
 	$(call sweep,power,chain,tt,fin=0.2g$(comma)0.5g$(comma)0.8g$(comma)1.0g$(comma)1.2g$(comma)1.5g$(comma)1.8g,power_mw$(comma)ratio,\
-		The chain bench at tt against input frequency$(comma) 600 mVpp$(comma) TEST low$(comma) SEL 00$(comma) with the core from its extraction.)
-	@exit $$(cat $(RECORDS)/power.status)
+		The chain bench at tt against input frequency$(comma) 600 mVpp$(comma) TEST low$(comma) SEL 00$(comma) with the core from its extraction. The power row holds at 1.0 GHz only.)
 
 # The lowest frequencies are expected to miss the row, so signoff's status is not passed on.
 # records/sweep.py still refuses a point with no line in the output.

@@ -102,11 +102,13 @@ def combinations(settings):
 
 
 def commit():
-    """The checkout's commit, and whether it had changes, for the record's caption."""
+    """The checkout's commit, and whether it had changes outside doc/, for the record's caption."""
     import subprocess
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True, check=True)
+        # Changes under doc/ are the records themselves and their notes.
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                                 capture_output=True, text=True, check=True)
     except (OSError, subprocess.CalledProcessError) as error:
         raise SweepError(f"can't read the commit: {error}") from None
     return head.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
@@ -134,6 +136,15 @@ def comma_separated(table, names, figures):
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv == ["commit"]:
+        try:
+            print(commit())
+        except SweepError as error:
+            print(f"sweep.py: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     parser = argparse.ArgumentParser()
     parser.add_argument("--bench", required=True)
     parser.add_argument("--log", type=Path, required=True, help="signoff sim's output")
@@ -144,6 +155,7 @@ def main(argv=None):
     parser.add_argument("--caption", required=True)
     parser.add_argument("--markdown", type=Path, required=True)
     parser.add_argument("--csv", type=Path, required=True)
+    parser.add_argument("--commit", type=Path, required=True, help="file written by 'sweep.py commit' before the run")
     args = parser.parse_args(argv)
 
     try:
@@ -153,7 +165,9 @@ def main(argv=None):
         swept = combinations(args.at)
         figures = args.figures.split(",")
         table = rows(points, args.corners.split(","), swept, figures)
-        made_on = commit()
+        made_on = args.commit.read_text().strip() if args.commit.is_file() else ""
+        if not made_on:
+            raise SweepError(f"{args.commit} does not name the commit of the run")
     except SweepError as error:
         print(f"sweep.py: {error}", file=sys.stderr)
         return 1

@@ -72,6 +72,24 @@ def test_garbled_output_fails():
 def test_main_refuses_a_missing_log(tmp_path):
     code = sweep.main(["--bench", "model", "--log", str(tmp_path / "none.log"), "--corners", "tt",
                        "--figures", "fmax_model_ghz", "--command", "make x", "--caption", "c",
-                       "--markdown", str(tmp_path / "a.md"), "--csv", str(tmp_path / "a.csv")])
+                       "--markdown", str(tmp_path / "a.md"), "--csv", str(tmp_path / "a.csv"),
+                       "--commit", str(tmp_path / "commit")])
     assert code == 1
     assert not (tmp_path / "a.md").exists()
+
+
+def test_main_refuses_a_run_with_no_commit(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(LOG)
+    code = sweep.main(["--bench", "model", "--log", str(log), "--corners", "tt", "--at", "vdd=1.8",
+                       "--figures", "fmax_model_ghz", "--command", "make x", "--caption", "c",
+                       "--markdown", str(tmp_path / "a.md"), "--csv", str(tmp_path / "a.csv"),
+                       "--commit", str(tmp_path / "commit")])
+    assert code == 1
+    (tmp_path / "commit").write_text("abc1234\n")
+    code = sweep.main(["--bench", "model", "--log", str(log), "--corners", "tt", "--at", "vdd=1.8",
+                       "--figures", "fmax_model_ghz", "--command", "make x", "--caption", "c",
+                       "--markdown", str(tmp_path / "a.md"), "--csv", str(tmp_path / "a.csv"),
+                       "--commit", str(tmp_path / "commit")])
+    assert code == 0
+    assert "Run on commit abc1234." in (tmp_path / "a.md").read_text()
