@@ -88,10 +88,16 @@ power:
 # The lowest frequencies are expected to miss the row, so signoff's status is not passed on.
 # records/sweep.py still refuses a point with no line in the output.
 low_frequency:
-	$(call sweep,low_frequency,hold,ff_hot,fin=20meg$(comma)50meg$(comma)100meg$(comma)150meg,ratio$(comma)hold_margin_mv,\
+	$(call sweep,low_frequency,hold,ff_hot,fin=5meg$(comma)10meg$(comma)20meg$(comma)50meg$(comma)100meg$(comma)150meg,ratio$(comma)hold_margin_mv,\
 		The hold bench at ff_hot against input frequency$(comma) 600 mVpp$(comma) with the core from its extraction. A ratio other than 8 or no value means the dynamic hold failed.)
 
 noise_split:
 	$(call sweep,noise_split,noise,tt$(comma)ss_cold$(comma)ss_hot,,floor_dbc_hz$(comma)jitter_fs$(comma)sigma_amp_fs$(comma)sigma_shared_fs$(comma)sigma_pre_fs$(comma)sigma_drive_fs,\
 		The noise bench at the three noise corners with the clock generator loads from the extraction. Estimate from .noise of each stage at its switching point.)
 	@exit $$(cat $(RECORDS)/noise_split.status)
+
+# DATASHEET PLOTS
+# Drawn from the committed tables in doc/records, so CI need not draw.
+.PHONY: plots
+plots:
+	$(PYTHON) records/plots.py
