@@ -9,6 +9,7 @@ include mk/rtl.mk
 include mk/layout.mk
 include mk/records.mk
 include mk/flow.mk
+include mk/sensitivity.mk
 
 signoff: all
 	@status=0; for config in $(CONFIGS); do \

@@ -5,8 +5,9 @@ The plan was read by reviewers who had no part in it, each looking for one kind 
 (normal operation; limits, errors and mode changes; budgets) and working concrete cases by hand
 from the kit's model parameters and the sky130_fd_sc_hd Liberty. A second reading of the plan
 added R8. The first cut's schematic was then run at the corners and crossings, and a fresh
-reading of the plan and circuits for the parts still to be built gave R9 to R18. The table keeps
-each finding with the test or run that now covers it.
+reading of the plan and circuits for the parts still to be built gave R9 to R18. Characterising
+the extracted core for the model gave R19. The table keeps each finding with the test or run
+that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +41,8 @@ each finding with the test or run that now covers it.
      - serious
      - The counter sequence fits in 10 REF_CLK periods, and the selftest bench runs 11 REF_CLK
        periods after TEST rises.
-     - Row test_count (bench selftest). The sequence length check in the logic bench is not
-       built yet and is listed as pending.
+     - Row test_count (bench selftest), and row logic_bench (bench logic_tb), which checks
+       that PASS follows TEST rising within 10 REF_CLK periods on every TEST pulse.
    * - R4
      - Two separate chains from the resting amplifier each amplify their own offset, so CK
        equals CKB on about half of the dice with no input and stage 1 oscillates.
@@ -117,7 +118,7 @@ each finding with the test or run that now covers it.
      - serious
      - The model uses the hand-over delay, and its bench widens the bracket in 20 % steps until
        it holds a dividing and a failing end. The error is printed as a magnitude.
-     - Row model_fmax, not built yet and listed as pending.
+     - Row model_fmax (bench model) at every corner.
    * - R13
      - The low-Vt PMOS has no model under L = 0.35 um, and a low-Vt NMOS alone moves the
        amplifier's bias 50 mV or more from the shared inverter's trip point.
@@ -153,7 +154,8 @@ each finding with the test or run that now covers it.
        x1_n), so probes with schematic names find no node once the core is drawn.
      - minor
      - Probe names are taken from the netlist that the sign-off supplies.
-     - Row model_fmax, not built yet and listed as pending.
+     - Row model_fmax, which runs on the extraction in CI, and ``make model_schematic``, which
+       runs the same bench on the schematic (doc/model_schematic.md).
    * - R18
      - The estimated loads on d2, d4 and d8 would leave with the core's wire capacitors, and
        nothing loaded amp, which sets the 0.9 GHz gain at ss_cold.
@@ -161,3 +163,15 @@ each finding with the test or run that now covers it.
      - Estimated capacitors on amp (8 fF) and d2, d4 and d8 (3 fF) sit in spice/coqdiv8.sp and
        in every testbench that wires the amplifier to the core.
      - Rows divide_0g9_250mv at ss_cold and highpass_corner (benches sens and inamp_ac).
+   * - R19
+     - On the extracted core the first restorer, not the stage-1 latch, sets the maximum input
+       frequency. At 1.2 GHz and ss_cold the latch still hands over every cycle, but the
+       restorer commits only at the next CKB edge and the second stage loses a cycle. A
+       hand-over criterion on the latch alone, even at a 1 V differential, predicted 27 to
+       47 % high at the four corners.
+     - serious for the model
+     - The model takes the lowest of a latch limit, a restorer limit and a clock limit. The
+       restorer limit is the time from the CKB edge to the sign change of the first restorer's
+       cross-coupled pair, which must fit in 0.57 of an input period (doc/model.md).
+     - Row model_fmax at every corner, ``make fmax_supply`` at three supplies and
+       ``make model_schematic`` on the schematic.

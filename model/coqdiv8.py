@@ -104,3 +104,25 @@ def stage_jitter(noise_volts, slew_rates):
     if any(rate <= 0 for rate in slew_rates) or any(volts < 0 for volts in noise_volts):
         raise ModelError("slew rates must be positive and noise voltages not negative")
     return math.sqrt(sum((volts / rate) ** 2 for volts, rate in zip(noise_volts, slew_rates)))
+
+
+# SENSITIVITY
+
+def switch_amplitude(least, gain):
+    """Amplitude at the amplifier output that the clock generator needs, from one transistor point:
+    the least dividing amplitude at the source times the small-signal gain to the amplifier output."""
+    if least <= 0 or gain <= 0:
+        raise ModelError("the switching amplitude needs a positive amplitude and gain")
+    return least * gain
+
+
+def least_amplitude(switch, gain):
+    """Least amplitude at the source, v_min(f) = V_switch / |H(f)|."""
+    if switch <= 0 or gain <= 0:
+        raise ModelError("the least amplitude needs a positive switching amplitude and gain")
+    return switch / gain
+
+
+def sensitivity_curve(gains, switch, fmax_ghz):
+    """{GHz: least amplitude} over a gain curve {GHz: |H|}, ending at the model's fmax."""
+    return {frequency: least_amplitude(switch, gain) for frequency, gain in gains.items() if frequency <= fmax_ghz}

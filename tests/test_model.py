@@ -99,3 +99,13 @@ def test_bad_noise_inputs_fail():
         coqdiv8.stage_jitter([1e-3], [])
     with pytest.raises(coqdiv8.ModelError):
         coqdiv8.stage_jitter([1e-3], [0.0])
+
+
+def test_sensitivity_model():
+    switch = coqdiv8.switch_amplitude(50.0, 10.0)
+    assert switch == pytest.approx(500.0)
+    assert coqdiv8.sensitivity_curve({0.3: 10.0, 0.9: 5.0, 2.0: 2.0}, switch, 1.2) == pytest.approx({0.3: 50.0, 0.9: 100.0})
+    with pytest.raises(coqdiv8.ModelError):
+        coqdiv8.least_amplitude(500.0, 0.0)
+    with pytest.raises(coqdiv8.ModelError):
+        coqdiv8.switch_amplitude(-1.0, 10.0)

@@ -139,3 +139,12 @@ select's inv_1 and inv_2 added 1.6 %. A buf_2 in place of the inv_2 inverted the
 The d8 buffer now has a long-channel NMOS (0.42/0.5 um) and the output driver a PMOS narrower
 than its NMOS, which delays the rising edge of DIV_OUT. The duty is 49.3 to 50.9 % at the four
 corners and 49.9 to 51.3 % over ten mismatch samples at ss_cold.
+
+## Model far above the transistors with a latch-only criterion (every corner)
+The first form of the model took the stage-1 latch's hand-over delay against a half period. On
+the extracted core it predicted 2.70, 1.48, 1.67 and 3.98 GHz at tt, ss_cold, ss_hot and ff_hot
+even at a 1 V differential, where the transistors stopped dividing at about 1.97, 1.18, 1.24 and
+2.7 GHz. The first restorer, not the latch, sets the limit: at 1.2 GHz and ss_cold stage 1 still
+toggled, but the restorer committed only at the next CKB edge and the second stage lost a cycle.
+The model now also holds the restorer's decision time, from the CKB edge to the sign change of its
+cross-coupled pair, to 0.57 of an input period, and takes the lowest limit (doc/model.md).

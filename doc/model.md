@@ -1,0 +1,92 @@
+# Model of the maximum input frequency
+
+model/coqdiv8.py predicts the highest input frequency at which the chain divides by 8. It takes
+its parameters from one transient of the whole chain at 1.0 GHz and 600 mVpp at the corner in
+question, with the core from its extraction, and the model bench (bench/model.py) then finds the
+transistors' own figure around the prediction.
+
+## Equations
+
+The prediction is the lowest of three limits. T is the input period.
+
+- **Latch.** A clock-powered latch must hand its data over while its own clock is high. With
+  t_h the hand-over delay, from the rising crossing of the latch's clock at half supply to the
+  point where its differential output, having changed sign, reaches half the supply, and Δ the
+  clock's high time less T/2, the limit is T/2 ≥ t_h − Δ + 6σ. The master of stage 1 takes CK
+  and its Δ, the slave takes CKB and its own Δ, so a duty error shortens one latch's window and
+  lengthens the other's.
+- **Restorer.** The first restorer must commit to the new state of stage 1 within κT of the CKB
+  edge that launched it, t_r + 6σ ≤ κT, with κ = 0.57. t_r runs from the rising crossing of CKB
+  to the sign change of the restorer's cross-coupled pair (xn − xp).
+- **Clock.** A clock with linear edges reaches full swing within a half period, T/2 ≥ s / 0.6,
+  where s is the slower 20 to 80 % edge of CK and CKB.
+
+σ is the rms edge jitter, an allowance rather than a measure: the bench takes the
+specification's noise floor (−150 dBc/Hz at 1 GHz, 159 fs) and allows six times it, about
+1 ps. The floor and the jitter convert as L = 10 log10((2π f)² σ² / f), and stages in series add
+as variances (σ = sqrt(Σ (v_n / SR)²)), the same estimate that the noise bench makes from .noise.
+
+## Why the restorer sets the limit
+
+The architecture's model section expected the stage-1 latch to set the limit, with a hand-over
+criterion in place of the full-swing one (design review R12). On the extracted core it does not
+(R19). In exploratory runs of the model bench's deck on the core of commit 741926e, the chain
+failed between the frequencies below, while the latch-only criterion, even at a 1 V differential,
+lay 27 to 47 % higher. At 1.2 GHz and ss_cold stage 1 still toggled every cycle, but the first
+restorer committed only when the next CKB edge pulled the held-high latch output back up, so the
+second stage lost a cycle. Its time from the CKB edge to ck2 was 670 ps from 0.8 to 1.15 GHz, and
+jumped to 840 to 900 ps at 1.2 GHz.
+
+| corner | t_r at 1.0 GHz | transistors divide / fail | t_r × f over that bracket | latch-only criterion at 1 V |
+|---|---|---|---|---|
+| tt | 294 ps | 1.95 / 2.0 GHz | 0.573 to 0.588 | 2.70 GHz |
+| ss_cold | 505 ps | 1.15 / 1.2 GHz | 0.581 to 0.606 | 1.48 GHz |
+| ss_hot | 456 ps | 1.225 / 1.25 GHz | 0.559 to 0.570 | 1.67 GHz |
+| ff_hot | 201 ps | 2.6 / 2.8 GHz | 0.523 to 0.563 | 3.98 GHz |
+
+κ = 0.57 lies within all four ranges or 0.011 short of them. It is fitted, not derived. The
+restorer decides while stage 1 is in hold and its input is the held level near |Vtp|, and the
+model does not describe that decision. The latch limit sits well above the restorer limit at
+every corner (3.0 GHz at tt, 1.8 GHz at ss_cold), so it binds only if the restorers are made
+faster.
+
+We checked the form on netlists that did not set κ. On the schematic of the core, with no
+extracted wiring and about twice the speed, the model bench met its 10 % at every corner
+(doc/model_schematic.md), and on the extraction it held at three supplies from 1.62 to 1.98 V at
+each corner's process and temperature (doc/fmax_supply.md).
+
+## Bench
+
+The model bench is a command bench on the inamp, core and output select. It writes its own
+decks through the sign-off's header and netlist, with the core's probe names read from that
+netlist (flat in the extraction, so xdiv1/m is xdiv1_m, design review R17).
+
+1. One transient at 1.0 GHz, six output periods to settle and six more that must each be eight
+   input periods, measures t_h of the master and slave of stage 1, Δ of CK and CKB, t_r and s.
+   A chain that does not divide there stops the bench.
+2. The model predicts f. The bench runs the transistors at 0.8 f and 1.2 f, widens the bracket
+   by 20 % steps (at most six) until it holds a dividing and a failing end, then bisects four
+   times. A point divides when each of its last six output periods is eight input periods
+   within 1 %.
+3. The transistors' figure is the middle of the last bracket, because the prediction itself is
+   a bisection point and its error would otherwise read zero. The bench prints the magnitude of
+   the error, the prediction, the bracket and every parameter. Typically it takes seven
+   transients, about 2.5 minutes at one corner.
+
+Any ngspice error, a missing vector or a run that stops short ends the bench with a non-zero
+exit. tests/test_model.py and tests/test_model_bench.py hold the known answers.
+
+## The planted fault
+
+The fault restore_pair (tests/faults/circuit_restore_pair.patch) draws the input pair of every
+restorer at 0.42 um instead of 1 um, in the schematic and the layout. Run once by hand on a
+faulted copy (commit 71c79c0 and the patch), the model bench gave:
+
+| corner | t_r, clean / fault | model, clean / fault | transistors, clean / fault |
+|---|---|---|---|
+| tt | 294 / 393 ps | 1.93 / 1.45 GHz | 1.96 / 1.50 GHz |
+| ff_hot | 201 / 269 ps | 2.82 / 2.11 GHz | 2.78 / 2.24 GHz |
+
+so the model follows the slip within 6 %. At ss_cold the chain no longer divides at 1.0 GHz,
+which fails row divide_1g0, the row that the faults check runs. The model bench itself stops at
+ss_cold under the fault, because it characterises at 1.0 GHz.
