@@ -63,20 +63,24 @@ def divides(time, value, vdd, fin, start, count, ratio=8, tolerance=0.01):
 
 # CLOCK
 
+def intervals(starts, ends):
+    """Time from each start to the first end after it, where there is one."""
+    result = []
+    for start in starts:
+        later = ends[ends > start]
+        if len(later):
+            result.append(later[0] - start)
+    return np.array(result)
+
+
 def edge_times(time, value, vdd, rising, start):
     """20 to 80 % transition times of each edge after start."""
     low, high = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
     firsts = crossings(time, value, low, rising)
-    seconds = crossings(time, value, high, rising)
-    firsts = firsts[firsts >= start]
-    result = []
-    for first in firsts:
-        later = seconds[seconds > first]
-        if len(later):
-            result.append(later[0] - first)
-    if not result:
+    result = intervals(firsts[firsts >= start], crossings(time, value, high, rising))
+    if not len(result):
         raise MeasureError("no whole clock edge in the window")
-    return np.array(result)
+    return result
 
 
 def slew(time, value, vdd, start):
@@ -87,13 +91,7 @@ def slew(time, value, vdd, start):
 def high_time_error(time, value, vdd, fin, start):
     """Mean time above half supply, less half the input period. Positive for a long high phase."""
     rises = crossings(time, value, 0.5 * vdd, True)
-    falls = crossings(time, value, 0.5 * vdd, False)
-    rises = rises[rises >= start]
-    highs = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            highs.append(later[0] - rise)
+    highs = intervals(rises[rises >= start], crossings(time, value, 0.5 * vdd, False))
     if len(highs) < 2:
         raise MeasureError("fewer than two whole clock high phases in the window")
     return float(np.mean(highs) - 0.5 / fin)

@@ -28,14 +28,13 @@ RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV
 ## Results
 
 The figures below come from one CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean
-clone of commit 16f6c82, with ../shared beside it. An earlier run on f58fb47, before the chain and
-core testbenches shared their ratio measure, gave the same figures to the last digit. It ended with exit 0, SIGNOFF OPEN for
-signoff/coqdiv8.toml (lock and faults passed, 17 of 23 spec items passed, the six open items are
-model_fmax and the five logic and flow rows, not built) and SIGNOFF PASS for
-signoff/coqdiv8_core.toml. Every chain-level figure simulates the core from its extraction
-(capacitance only) and the amplifier and output select from their schematics, with estimated
-wires between the blocks. Later commits changed only README.md and doc/. The model does not exist
-yet, so no figure comes from it.
+clone of commit 9526f63, with ../shared beside it. It ended with exit 0 in 12.8 minutes of wall
+time on 8 cores, SIGNOFF PASS for signoff/coqdiv8.toml (lock, 26 of 26 specification items and 3
+of 3 planted faults) and SIGNOFF PASS for signoff/coqdiv8_core.toml. Every chain-level figure
+simulates the core from its extraction (capacitance only) and the amplifier and output select
+from their schematics, with estimated wires between the blocks. Later commits changed only
+README.md, doc/ and the recorded tables. doc/datasheet.md presents the same run for the engineer
+who integrates the macro.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -57,41 +56,74 @@ yet, so no figure comes from it.
 | gain at 0.9 GHz (printed) | inamp_ac | | 9.84 | 4.09 | 11.42 | 6.86 | schematic amplifier, extracted core as load |
 | inamp_stability, phase margin | inamp_loop | 45 deg | 95.2 deg | 91.0 deg | 93.5 deg | 97.9 deg | met, schematic amplifier |
 | inamp_startup, bias within 10 mV | inamp_start | 1000 ns | 92 ns | 50 ns | 122 ns | 172 ns | met, schematic amplifier |
+| model_fmax, the model's error against the transistors | model | 10 % | 1.23 % | 5.88 % | 1.27 % | 1.27 % | met, model against extracted core |
+| fmax of the model (printed) | model | | 1.934 GHz | 1.125 GHz | 1.247 GHz | 2.818 GHz | model |
+| fmax of the transistors, middle of the last bracket (printed) | model | | 1.958 GHz | 1.196 GHz | 1.231 GHz | 2.783 GHz | extracted core |
+| select_div2 (own row), SEL 01 | select | 1.99 to 2.01 | 2.0002 | 2.0003 | 2.0001 | 2.0001 | met, extracted core |
+| select_div4 (own row), SEL 10 | select | 3.99 to 4.01 | 4.0003 | 4.0003 | 4.0001 | 4.0001 | met, extracted core |
+| select_div8 (own row), SEL 11 | select | 7.99 to 8.01 | 8.0003 | 8.0003 | 8.0001 | 8.0002 | met, extracted core |
 | divider_startup (own row), ratio after 1 us | startup | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | met, extracted core |
 | idle_quiet (own row), DIV_OUT crossings with no input | idle | 0 | 0 | 0 | 0 | 0 | met, extracted core |
 | idle_current (own row), supply current with no input | idle | 1.65 mA at tt | 1.27 mA | (0.051 mA) | (0.58 mA) | (4.91 mA) | met, extracted core |
+| logic_bench, failed checks of 540 | logic_tb | 0 | 0 | | | | met, RTL in Icarus |
+| logic_reset, unknown outputs after reset | logic_reset | 0 | 0 | | | | met, RTL in Icarus |
+| flow_routed, routing violations | flow | 0 | 0 | | | | met, routed counter |
+| flow_setup, worst setup slack, slow and fast, 5 % derate | flow | 0 ns | 1.639 ns | | | | met, routed counter |
+| flow_hold, worst hold slack, slow and fast, 5 % derate | flow | 0 ns | 0.157 ns | | | | met, routed counter |
 | divide_1g6 (stretch) | fast | 7.99 to 8.01 | 8.0004 | | | | met, extracted core |
 | noise_floor_stretch (stretch) | noise | -155 dBc/Hz | -154.81 | -153.12 | -150.55 | | missed, extracted core |
-| model_fmax | model | 10 % | | | | | not built |
-| logic_bench, logic_reset, flow_routed, flow_setup, flow_hold | | | | | | | not built |
 
 Figures in parentheses are printed for information only, because the specification sets the
-power row at tt and the idle current has no limit of its own.
+power row at tt and the idle current has no limit of its own. The logic and flow rows are judged
+once, at the tt entry, because an RTL simulation has no process corner and the flow times its own
+slow and fast Liberty corners. signoff/pending is empty.
 
-- The noise floor at ss_hot meets its limit by 0.55 dB on the extracted core. On the schematic the
-  same circuit gave -151.30 dBc/Hz there at 2.16 mW (doc/noise.md), so the -151 dBc/Hz aim was
-  reached on the schematic with the power under 2.7 mW, and the extracted wiring of the clock
-  generator costs 0.75 dB. The split at ss_hot is 92.9 fs for the amplifier and 73.9, 78.0 and
-  46.2 fs for the shared, pre-driver and driver stages, 149.4 fs in all.
-- The extracted core divides at the slow corners up to 1.1 GHz at ss_cold and 1.2 GHz at ss_hot
-  (doc/fmax.md, `make fmax`), so the headline row has 10 % of margin at ss_cold. The schematic
-  without wires divided at 2.0 GHz. doc/failures.md has the layout and sizing steps that brought
-  the extraction from 1.0 GHz to these figures.
+- The extracted core divides up to 1.18 GHz at ss_cold and 1.22 GHz at ss_hot, so the headline
+  row has 18 % of margin at the slowest corner. The first restorer, not the stage-1 latch, sets
+  that limit (doc/model.md, design review R19). The schematic without wires divided at 2.3 GHz
+  there (doc/model_schematic.md).
+- The model (model/coqdiv8.py) holds the latch hand-over, the duty error of each clock, the clock
+  slew and the first restorer's decision time, and predicts the transistors within 10 % at all
+  four corners, at three supplies at each corner (doc/fmax_supply.md, largest error 9.6 % at ff,
+  85 C, 1.62 V) and on the schematic (doc/model_schematic.md, at most 8.0 %).
+- The noise floor at ss_hot meets its limit by 0.55 dB on the extracted core. The split at ss_hot
+  is 92.9 fs for the amplifier and 73.9, 78.0 and 46.2 fs for the shared, pre-driver and driver
+  stages, 149.4 fs in all (doc/noise_split.md). On the schematic the same circuit gave
+  -151.30 dBc/Hz there at 2.16 mW (doc/noise.md).
 - With no input the macro draws 1.27 mA at tt and 4.9 mA at ff_hot, more than while dividing,
   because the amplifier and the clock generator inverters ahead of the equaliser rest at their
   trip points. Over 50 mismatch samples it is 1.23 to 1.64 mA at tt and 4.56 to 6.02 mA at
   ff_hot, and DIV_OUT stays quiet in every sample (doc/mismatch.md, `make mismatch`).
-- The crossings of the specification's ranges (doc/crossings.md, `make crossings`), the
-  50-sample mismatch records (doc/mismatch.md) and the fmax sweep (doc/fmax.md) are runs outside
-  CI, each named in its file. The crossings ran on the circuits of commit f58fb47 and every
-  specification row holds at every crossing, except power at ff with 1.98 V (4.5 and 6.8 mW),
-  which the specification sets at tt alone, and the stretch noise floor. The mismatch records and
-  the fmax sweep ran on commit a69c9b1, before the output select's d8 buffer and driver were
-  skewed for duty (3c2851b), and were not run again after that change, which touches neither the
-  core nor the divide ratio's measure at the 90 % rising edge.
+- The chain still divides at 5 MHz at ff_hot with 270 mV of hold margin (doc/low_frequency.md).
+  Lower frequencies were not simulated.
+- The sensitivity record (doc/sensitivity.md) shows 148 to 173 mVpp needed at 0.9 GHz and
+  ss_cold, against the 250 mVpp row. Its small-signal model follows the transistors only at
+  ss_cold and reads up to 81 % low at the other corners above 0.6 GHz, because the clock
+  generator's large-signal response falls with frequency.
 
-Items that are not built or not met stand in signoff/pending, which CI prints. The whole CI run
-took 7.5 minutes of wall time on 8 cores, with the spec check of signoff/coqdiv8.toml at 379 s.
+### Records outside CI
+
+Each record is a make target whose table names the commit that its run started on.
+
+| record | target | file | commit |
+|---|---|---|---|
+| crossings of the specification's ranges | `make crossings` | doc/crossings.md | f58fb47 |
+| 50-sample mismatch of sens, hold and idle | `make mismatch` | doc/mismatch.md | a69c9b1 |
+| fmax at the slow corners, 0.1 GHz steps | `make fmax` | doc/fmax.md | a69c9b1 |
+| model against the transistors at three supplies | `make fmax_supply` | doc/fmax_supply.md | 71c79c0 |
+| model on the core's schematic | `make model_schematic` | doc/model_schematic.md | 71c79c0 |
+| power against input frequency at tt | `make power` | doc/power.md | 71c79c0 |
+| lowest input frequency at ff_hot | `make low_frequency` | doc/low_frequency.md | f80b2d1 |
+| noise floor by stage | `make noise_split` | doc/noise_split.md | 9526f63 |
+| least input amplitude against frequency, with the model | `make sensitivity` | doc/sensitivity.md | 9526f63 |
+
+The crossings ran on the circuits of commit f58fb47, and every specification row holds at every
+crossing, except power at ff with 1.98 V (4.5 and 6.8 mW), which the specification sets at tt
+alone, and the stretch noise floor. The mismatch records and the 0.1 GHz fmax sweep ran on
+commit a69c9b1, before the output select's d8 buffer and driver were skewed for duty (3c2851b),
+and were not run again after that change, which touches neither the core nor the divide ratio's
+measure at the 90 % rising edge. No circuit changed after 71c79c0. `make plots` draws the
+datasheet's plots from the tables in doc/records.
 
 ## Layout
 
@@ -110,10 +142,13 @@ wiring. `make layout-png` draws doc/coqdiv8_core_layout.png from the GDS.
 | fault | configuration | patch | caught by |
 |---|---|---|---|
 | slave_clock | signoff/coqdiv8.toml | the slave latch of every stage clocked by the master's phase, in schematic and layout | divide_1g0 (the chain divides by about 1.9) |
+| restore_pair | signoff/coqdiv8.toml | the input pair of every restorer drawn at 0.42 um instead of 1 um, in schematic and layout | divide_1g0 (no output edges at ss_cold) |
+| short_window | signoff/coqdiv8.toml | the counter's window one REF_CLK period short | logic_bench (234 failed checks) |
 | ckb_feed_via | signoff/coqdiv8_core.toml | the via from the clock generator's ckb output to its feed track left out | core_divide_1g0 (no fifth DIV_OUT edge) |
 
-The faults for the model and the window counter come with those parts and stand in
-signoff/pending.
+restore_pair moves the model's restorer time and prediction with the transistors: run once by
+hand on a faulted copy, t_r rose from 294 to 393 ps at tt and the model's fmax fell from 1.93 to
+1.45 GHz against 1.96 to 1.50 GHz on the transistors (doc/model.md).
 
 ## Commands
 
@@ -126,6 +161,9 @@ signoff/pending.
 | crossing corners, outside CI | `make crossings` |
 | 50-sample mismatch records, outside CI | `make mismatch` |
 | fmax of the extracted core at the slow corners, outside CI | `make fmax` |
+| the records of the model, power, low frequency, noise and sensitivity, outside CI | `make fmax_supply model_schematic power low_frequency noise_split sensitivity` |
+| the datasheet's plots from the recorded tables | `make plots` |
+| the window counter through the stock OpenROAD flow alone | `make flow` |
 
 CI runs `bash .ci/run`, which installs the packages it needs, calls `make test` and prints
 signoff/pending.
@@ -144,7 +182,9 @@ failing item stands on the list in signoff/pending, with its reason and best fig
 | KLayout with its Python module | the core's layout script, its picture and the kit's DRC deck |
 | Magic and Netgen | DRC, extraction and LVS inside the sign-off |
 | the SKY130 PDK under $PDK_ROOT | device models, layers, rules and sky130_fd_sc_hd cells |
-| Python 3 with NumPy, pytest | measurement scripts and their tests |
+| OpenROAD-flow-scripts with Yosys and OpenROAD, at $FLOW_HOME | the window counter to a routed design on sky130hd |
+| Python 3 with NumPy, pytest | the model, measurement scripts and their tests |
+| Matplotlib | the datasheet's plots (`make plots`), not drawn in CI |
 
 ## Layout of the repository
 
@@ -153,9 +193,11 @@ failing item stands on the list in signoff/pending, with its reason and best fig
 | spice/ | one hand-written subcircuit a block, and the top level coqdiv8.sp |
 | layout/ | the core's klayout.db script and its picture script |
 | rtl/ | the window counter |
-| bench/ | ngspice testbenches, one a figure group |
-| meas/ | measurement scripts run after a bench |
+| model/ | the model of the maximum input frequency, the noise floor and the sensitivity |
+| bench/ | ngspice testbenches, one a figure group, the model's command bench, and the counter's testbenches in bench/logic |
+| flow/ | the window counter's flow script, its settings and constraints |
+| meas/ | measurement scripts run by a bench |
 | records/ | configurations and table scripts of the runs outside CI |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest tests, their cases and the planted faults |
-| doc/ | design review, design failures, records and the layout picture |
+| doc/ | datasheet, design review, design failures, model notes, records and plots |

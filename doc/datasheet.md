@@ -1,0 +1,175 @@
+# coqdiv8 datasheet
+
+coqdiv8 divides a 1.0 GHz VCO sine by 8 for the synthesizer of a sub-GHz ISM-band transceiver. It
+is a hard macro on SKY130 with 1.8 V devices and one supply. The sine is AC-coupled on chip and
+squared by a self-biased inverter amplifier, a two-phase clock generator drives three divide-by-2
+stages of clock-powered latches, and restorers turn each stage's output into the next stage's
+clock. An output select brings the divide-by-2, 4 or 8 output to DIV_OUT for observation, and a
+window counter checks the divide-by-8 output against a 25 MHz reference in test mode.
+
+Every figure below names the run that made it and says what was simulated. In every chain-level
+run the core (clock generator, three stages, three restorers) is its extraction, capacitance
+only, and the amplifier and output select are their schematics with estimated wires between the
+blocks. No figure is measured on silicon.
+
+## Pins
+
+| pin | direction | level | description |
+|---|---|---|---|
+| RF_IN | analog input | AC-coupled on chip through 3 pF, biased by the amplifier | VCO sine from a 50 ohm source, 250 mVpp or more at 0.9 GHz, 600 mVpp nominal |
+| DIV_OUT | output | CMOS, 0 to VDD | divided clock chosen by SEL, sized for one sky130_fd_sc_hd flip-flop clock pin and about 10 fF of wire |
+| SEL[1:0] | input | CMOS | 00 and 11 divide by 8, 01 divide by 2, 10 divide by 4 |
+| TEST | input | CMOS, asynchronous | high runs the window counter, low holds it in reset with CNT_CLK gated off |
+| REF_CLK | input | CMOS | 25 MHz reference, used in test mode |
+| PASS | output | CMOS | high when the last window counted 17, 18 or 19 edges |
+| COUNT[5:0] | output | CMOS | edges counted in the last window, saturating at 63 |
+| VDD, VSS | supply | 1.62 to 1.98 V | one domain for the whole macro |
+
+## Operating conditions
+
+| condition | range |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 85 C |
+| input frequency, 600 mVpp | 5 MHz (lowest simulated) to 1.0 GHz at every corner, 1.6 GHz at tt |
+| input amplitude at 0.9 GHz | 250 mVpp or more at the 50 ohm source |
+| DIV_OUT load | one flip-flop clock pin (1.8 fF) and 10 fF of wire |
+
+## Results at the sign-off corners
+
+From CI run `bash .ci/run` on a clean clone of commit 9526f63 (CI=true, empty HOME), which ended
+SIGNOFF PASS for signoff/coqdiv8.toml (26 of 26 specification items, 3 planted faults caught) and
+for signoff/coqdiv8_core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
+passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives high).
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | simulated |
+|---|---|---|---|---|---|---|
+| divide ratio at 1.0 GHz, 600 mVpp | 7.99 to 8.01 | 8.0008 | 8.0013 | 8.0002 | 8.0005 | extracted core |
+| divide ratio at 0.9 GHz, 250 mVpp | 7.99 to 8.01 | 8.0006 | 8.0002 | 8.0004 | 8.0006 | extracted core |
+| divide ratio at 200 MHz, dynamic hold | 7.99 to 8.01 | 8.0003 | 8.0001 | 8.0003 | 8.0002 | extracted core |
+| hold margin of stage 3 at 200 MHz | | 670 mV | 867 mV | 622 mV | 488 mV | extracted core |
+| divide ratio at 1.6 GHz (stretch) | 7.99 to 8.01 | 8.0004 | | | | extracted core |
+| highest input frequency, transistors | | 1.96 GHz | 1.20 GHz | 1.23 GHz | 2.78 GHz | extracted core |
+| highest input frequency, model | | 1.93 GHz | 1.13 GHz | 1.25 GHz | 2.82 GHz | model |
+| model error | 10 % | 1.2 % | 5.9 % | 1.3 % | 1.3 % | model against extracted core |
+| DIV_OUT duty at 0.9 GHz | 45 to 55 % | 49.7 % | 50.9 % | 49.3 % | 49.3 % | extracted core |
+| duty over 10 mismatch samples | 45 to 55 % | 49.2 to 49.9 % | 49.9 to 51.3 % | | 49.0 to 49.4 % | extracted core |
+| power at 1.0 GHz, TEST low | 3.0 mW at tt | 2.54 mW | 1.43 mW | 1.70 mW | 6.70 mW | extracted core |
+| noise floor at 1 GHz, estimate from .noise | -150 dBc/Hz | -154.8 | -153.1 | -150.6 | | extracted clock loads |
+| noise floor, stretch | -155 dBc/Hz | -154.8 | -153.1 | -150.6 | | missed, stretch only |
+| amplifier high-pass corner | 20 MHz | 9.8 MHz | 14.1 MHz | 10.1 MHz | 5.1 MHz | schematic amplifier |
+| amplifier gain at 0.9 GHz | 4 at ss_cold | 9.84 | 4.09 | 11.42 | 6.86 | schematic amplifier, extracted core as load |
+| amplifier loop phase margin | 45 deg | 95.2 deg | 91.0 deg | 93.5 deg | 97.9 deg | schematic amplifier |
+| amplifier bias settling after the supply ramp | 1000 ns | 92 ns | 50 ns | 122 ns | 172 ns | schematic amplifier |
+| divides within 1 us of a supply ramp, no initial state | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | extracted core |
+| DIV_OUT with SEL 01, 10, 11 at 1.0 GHz | 2, 4 and 8 | 2.0002, 4.0003, 8.0003 | 2.0003, 4.0003, 8.0003 | 2.0001, 4.0001, 8.0001 | 2.0001, 4.0001, 8.0002 | extracted core |
+| idle current, no input | 1.65 mA at tt | 1.27 mA | 0.051 mA | 0.58 mA | 4.91 mA | extracted core |
+| DIV_OUT crossings with no input | 0 | 0 | 0 | 0 | 0 | extracted core |
+| test-mode count at 0.9 GHz, counter co-simulated | 17 to 19 | 18 | | | | extracted core |
+
+The power and idle-current limits hold at tt, where the specification and the project set them,
+and the other corners are printed for information.
+
+## Maximum input frequency
+
+![fmax against supply](fmax.png)
+
+The extracted core divides up to 1.18 GHz at ss_cold and 1.22 GHz at ss_hot, so the 1.0 GHz row
+has 18 % of margin at the slowest corner. The limit is the first restorer, which must commit to
+each new state of stage 1 within about 0.57 of an input period (doc/model.md). The model predicts
+the transistors within 10 % at every sign-off corner and at every supply from 1.62 to 1.98 V at
+each corner's process and temperature (`make fmax_supply`, doc/fmax_supply.md, run on commit
+71c79c0). Its largest miss there is 9.6 % at ff, 85 C and 1.62 V, a crossing outside the sign-off
+corners. On the schematic of the core, the same bench gives 2.3 to 4.3 GHz and errors of 8 % or
+less (`make model_schematic`, doc/model_schematic.md).
+
+## Sensitivity
+
+![least input amplitude against frequency](sensitivity.png)
+
+The least amplitude at RF_IN that divides by 8 rises with frequency at every corner
+(`make sensitivity`, doc/sensitivity.md). At 0.9 GHz it is 30 to 36 mVpp at tt and 148 to
+173 mVpp at ss_cold, against the 250 mVpp of the specification. At ss_cold the chain stops
+dividing at 1.5 GHz even at 1600 mVpp, and at 1.2 GHz it needs 617 to 723 mVpp, which agrees with
+the highest input frequency of 1.18 to 1.21 GHz found there at 600 mVpp.
+
+The model beside the points is the small-signal gain from the source to the amplifier output,
+scaled to the transistor point at 0.3 GHz. It follows the transistors within 20 % at ss_cold from
+0.3 to 0.9 GHz, where the amplifier's own roll-off dominates. At tt, ss_hot and ff_hot the
+amplifier's gain hardly falls over the band while the transistors need five to seven times more
+amplitude at the top than at 0.3 GHz, so the clock generator's large-signal response, which the
+small-signal gain does not see, sets the curve there. The model reads up to 81 % low at those
+corners from 0.6 GHz up.
+
+## Power and idle current
+
+![power against input frequency](power.png)
+
+At tt the supply power rises from 1.19 mW at 0.2 GHz to 2.54 mW at 1.0 GHz and 3.87 mW at 1.8 GHz
+(`make power`, doc/power.md, run on commit 71c79c0). The amplifier is class A, and the clock
+generator's last inverters supply the latches' regeneration current, so the power is nearly
+linear in frequency, about 1.7 mW per GHz above a static part of about 0.85 mW.
+
+With no input the amplifier and the clock generator inverters ahead of the phase equaliser rest
+at their trip points, and the macro draws more than while dividing: 1.27 mA at tt and 4.91 mA at
+ff_hot in the CI run above, 1.23 to 1.64 mA at tt and 4.56 to 6.02 mA at ff_hot over 50 mismatch
+samples (doc/mismatch.md). DIV_OUT stays quiet with no input in every sample.
+
+## Lowest input frequency
+
+The latches hold their state dynamically, so the held-high node droops while a stage waits for
+its next clock edge, and ff_hot is the corner where that droop is fastest. The chain still
+divides at 5 MHz at ff_hot, the lowest frequency simulated, with 270 mV of hold margin on
+stage 3 (`make low_frequency`, doc/low_frequency.md, run on commit f80b2d1). The margin falls by
+about 40 mV for each halving of the input frequency, from 471 mV at 150 MHz. Below 5 MHz the
+amplifier's high-pass corner (5.1 MHz at ff_hot) also cuts the amplitude at the clock generator.
+Lower frequencies were not simulated, because the 5 MHz run alone took 27 minutes.
+
+## Noise
+
+![noise floor by stage](noise_split.png)
+
+The additive phase-noise floor is an estimate from .noise of each stage at its switching point,
+divided by that node's slew from a 1 GHz transient, because ngspice has no periodic noise
+analysis. It is -154.8, -153.1 and -150.6 dBc/Hz at tt, ss_cold and ss_hot (`make noise_split`,
+doc/noise_split.md), against the specification's -150 dBc/Hz. The amplifier contributes the
+largest share at every corner (62 to 93 fs of 91 to 149 fs). The -155 dBc/Hz stretch floor is
+missed at every corner. doc/noise.md has the sizing steps.
+
+## Output select
+
+SEL picks the divide-by-2, 4 or 8 output for observation. A change of SEL can glitch DIV_OUT,
+because the select is not synchronised to the divided clocks, but the divider itself is not
+disturbed. The select bench changes SEL from 01 to 10 to 11 during one run at 1.0 GHz and
+measures 2, 4 and 8 at every corner (table above).
+
+## Test mode
+
+TEST low resets the window counter asynchronously and gates CNT_CLK (D8 and TEST) off. After TEST
+rises, the counter opens a window of exactly four REF_CLK periods, counts the divide-by-8 edges in
+the CNT_CLK domain, and after the window closes registers COUNT and sets PASS for a count of 17,
+18 or 19. At 0.9 GHz the window holds 18 edges. The result holds until TEST falls.
+
+| figure | value | run |
+|---|---|---|
+| TEST rising to PASS | 360 ns at most, limit 10 REF_CLK periods (400 ns) | logic testbench, 67 TEST pulses and 540 checks, 0 failures |
+| unknown outputs after reset | 0 | reset test in Icarus |
+| count at 0.9 GHz with the transistor chain | 18 | selftest bench, tt |
+| routed counter on sky130hd | 0 routing violations, setup slack 1.64 ns, hold slack 0.16 ns | stock OpenROAD flow, slow and fast corners with a 5 % derate, REF_CLK 25 MHz and CNT_CLK 200 MHz |
+
+All from the CI run above. The counter is a separate standard-cell block. Its CNT_CLK input
+takes the divide-by-8 output of the 1.6 GHz stretch input (200 MHz) with timing margin.
+
+## Integration notes
+
+- The latches have no reset. From a supply ramp with no initial state and the input running, the
+  chain divides within 1 us at every corner.
+- The amplifier biases itself through its feedback resistor (about 60 kohm of res_high_po) and
+  settles within 172 ns of the supply ramp at every corner.
+- DIV_OUT was simulated with one flip-flop clock pin and 10 fF of wire. Other loads were not
+  simulated.
+- TEST is asynchronous to both clocks. A runt on CNT_CLK when TEST changes is ignored.
+- The core measures 44.85 x 34.17 um. Only the core is drawn. The amplifier with its 3 pF coupling
+  capacitor and the output select are schematics with estimated wires.
+
+![core layout](coqdiv8_core_layout.png)
