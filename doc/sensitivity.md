@@ -2,11 +2,11 @@
 
 # Sensitivity
 
-The least amplitude at RF_IN (mVpp from the 50 ohm source) at which the chain divides by 8, from 0.1 to 2 GHz, on the transistors and from a gain model. The runs simulated coqdiv8_core from the extracted layout and coqdiv8_inamp, coqdiv8_outmux and sky130_fd_sc_hd__dfxtp_1 from the schematic.
+The least amplitude at RF_IN (mVpp from the 50 ohm source) at which the chain divides by 8, from 0.1 to 2 GHz, on the transistors and from a gain model. The runs simulated coqdiv8_core from the extracted layout and coqdiv8_inamp, coqdiv8_outmux and sky130_fd_sc_hd__dfxtp_1 from the schematic, on commit 9526f63 with uncommitted changes.
 
 Each transistor point is a search over amplitude on the sens bench, with one run of `signoff sim signoff/coqdiv8.toml sens --corner CORNER --at fin=F --at vpk=V --samples 0` for each amplitude tried (V is the peak amplitude in volts). The search tries 1600 mVpp, then 10 mVpp, and then splits the bracket 5 times in log amplitude, which leaves it about 17 % wide. A run divides when its ratio is 7.99 to 8.01, and a run with no output edges counts as failing. The transistor column gives the highest failing and the lowest dividing amplitude.
 
-The model is v_min(f) = V_switch / |H(f)|. H is the small-signal gain from the source voltage to the amplifier output, from an AC analysis of the amplifier loaded by the core at the same corner (records/sensitivity_ac.sp). V_switch is the amplitude at the amplifier output that the clock generator needs, taken as the lowest dividing amplitude at 0.3 GHz times |H| there. The curve ends at the model's fmax of the corner. A note marks a point where the model lies more than 20 % outside the transistor bracket, measured from its nearer end.
+The model (model/coqdiv8.py) is v_min(f) = V_switch / |H(f)|. H is the small-signal gain from the source voltage to the amplifier output, from an AC analysis of the amplifier loaded by the core at the same corner (records/sensitivity_ac.sp). V_switch is the amplitude at the amplifier output that the clock generator needs, taken as the lowest dividing amplitude at 0.3 GHz times |H| there. The curve ends at the model's fmax of the corner. A note marks a point where the model lies more than 20 % outside the transistor bracket, measured from its nearer end.
 
 | corner | V_switch at the amplifier output | gain at 0.3 GHz | model fmax |
 |---|---|---|---|
