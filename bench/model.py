@@ -22,10 +22,6 @@ CORE_NETS = {
     "mb1": ("xdiv1_mb", "xdiv1.mb"),
     "q1": ("q1", "q1"),
     "qb1": ("qb1", "qb1"),
-    "q2": ("q2", "q2"),
-    "qb2": ("qb2", "qb2"),
-    "q3": ("q3", "q3"),
-    "qb3": ("qb3", "qb3"),
     "xn1": ("xrestore1_xn", "xrestore1.xn"),
     "xp1": ("xrestore1_xp", "xrestore1.xp"),
 }
@@ -66,49 +62,49 @@ SETTLE_PERIODS = 6  # output periods before any measure
 CHECK_PERIODS = 6  # output periods that must each be 8 input periods
 
 
+def expand(path):
+    """A bench include file with its own includes in line and $ROOT spelled out, because
+    ngspice reads the deck without the sign-off's substitutions."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing file {path}")
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/bench/"):
+            lines += expand(ROOT / words[1].removeprefix("$ROOT/"))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, pdk_root):
+    def __init__(self, folder, header, netlist, pdk_root):
         self.folder = Path(folder)
         self.header = Path(header)
         self.netlist = Path(netlist)
-        self.vdd = vdd
         self.cells = Path(pdk_root) / STANDARD_CELLS
         for path in (self.header, self.netlist, self.cells):
             if not path.is_file():
                 raise MeasureError(f"missing file {path}")
         self.nets = core_nets(self.netlist.read_text(), "xdut.xcore")
+        self.fixture = "\n".join(expand(ROOT / "bench" / "fixture.inc") + expand(ROOT / "bench" / "sel00.inc"))
         self.runs = 0
 
     def deck(self, name, fin, probes):
         periods = SETTLE_PERIODS + CHECK_PERIODS + 1
         stop = periods * 8 / fin
         step = min(20e-12, 0.02 / fin)
-        starts = " ".join(
-            f"v({self.nets[q]})=0 v({self.nets[qb]})={{vdd}}" for q, qb in (("q1", "qb1"), ("q2", "qb2"), ("q3", "qb3")))
         vectors = " ".join(f"v({probe})" for probe in probes)
         return f"""coqdiv8 model bench, {name}, {fin / 1e9:.6g} GHz at 600 mVpp
 .include {self.header}
 .include {self.netlist}
 .include {self.cells}
-.include {ROOT}/spice/coqdiv8.sp
 
-* SUPPLIES, TEST LOW, SEL 00
-vsupply vdd 0 {{vdd}}
-vloadsupply vddl 0 {{vdd}}
-vtest test 0 0
-vsel0 sel0 0 0
-vsel1 sel1 0 0
-
-* VCO THROUGH 50 OHM
+* VCO
 vrf rf_source 0 sin(0 {VPK} {fin:.9g})
-rsource rf_source rf_in 50
 
-* MACRO AND ONE FLIP-FLOP CLOCK PIN ON DIV_OUT
-xdut rf_in sel0 sel1 test div_out cnt_clk vdd 0 coqdiv8
-xload div_out 0 0 0 vddl vddl qload sky130_fd_sc_hd__dfxtp_1
-
-* LATCH START STATE
-.ic {starts}
+{self.fixture}
 
 .tran {step:.4g} {stop:.6g} 0 {step:.4g}
 .control
@@ -249,7 +245,7 @@ def main():
     import coqdiv8
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
-    bench = Bench(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), vdd, environment("PDK_ROOT"))
+    bench = Bench(folder, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), environment("PDK_ROOT"))
     jitter = coqdiv8.jitter_from_floor(noise_limit(), CHARACTERISE_AT)
 
     probes = ["div_out"] + [bench.nets[key] for key in ("ck", "ckb", "m1", "mb1", "q1", "qb1", "xn1", "xp1")]

@@ -278,3 +278,19 @@ def test_bench_needs_its_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError):
         bench.environment("SIGNOFF_DIR")
+
+
+# DECK
+
+def test_fixture_is_spelled_out():
+    lines = bench.expand(ROOT / "bench" / "fixture.inc")
+    text = "\n".join(lines)
+    assert "$ROOT" not in text
+    assert any(line.startswith("xdut rf_in sel0 sel1 test div_out") for line in lines)
+    assert ".ic v(xdut.xcore.q1)=0 v(xdut.xcore.qb1)={vdd}" in lines
+    assert f".include {ROOT}/spice/coqdiv8.sp" in lines
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.expand(tmp_path / "none.inc")

@@ -58,8 +58,10 @@ each corner's process and temperature (doc/fmax_supply.md).
 ## Bench
 
 The model bench is a command bench on the inamp, core and output select. It writes its own
-decks through the sign-off's header and netlist, with the core's probe names read from that
-netlist (flat in the extraction, so xdiv1/m is xdiv1_m, design review R17).
+decks from the sign-off's header and netlist and the chain testbenches' own fixture
+(bench/fixture.inc, spelled out because ngspice reads the deck without the sign-off's
+substitutions), with the core's probe names read from that netlist (flat in the extraction, so
+xdiv1/m is xdiv1_m, design review R17).
 
 1. One transient at 1.0 GHz, six output periods to settle and six more that must each be eight
    input periods, measures t_h of the master and slave of stage 1, Δ of CK and CKB, t_r and s.
