@@ -28,13 +28,14 @@ RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV
 ## Results
 
 The figures below come from one CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean
-clone of commit 9526f63, with ../shared beside it. It ended with exit 0 in 12.8 minutes of wall
-time on 8 cores, SIGNOFF PASS for signoff/coqdiv8.toml (lock, 26 of 26 specification items and 3
-of 3 planted faults) and SIGNOFF PASS for signoff/coqdiv8_core.toml. Every chain-level figure
-simulates the core from its extraction (capacitance only) and the amplifier and output select
-from their schematics, with estimated wires between the blocks. Later commits changed only
-README.md, doc/ and the recorded tables. doc/datasheet.md presents the same run for the engineer
-who integrates the macro.
+clone of commit ecef0f6, with ../shared beside it. It ended with exit 0 in 13.9 minutes of wall
+time on 8 cores, while the sensitivity record ran beside it on three of them, with SIGNOFF PASS
+for signoff/coqdiv8.toml (lock, 26 of 26 specification items and 3 of 3 planted faults) and
+SIGNOFF PASS for signoff/coqdiv8_core.toml. Two earlier clean-clone runs, on 9526f63 and
+460e0ec, gave the same row figures. Every chain-level figure simulates the core from its extraction
+(capacitance only) and the amplifier and output select from their schematics, with estimated
+wires between the blocks. Later commits changed only README.md and doc/. doc/datasheet.md
+presents the same run for the engineer who integrates the macro.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -115,7 +116,7 @@ Each record is a make target whose table names the commit that its run started o
 | power against input frequency at tt | `make power` | doc/power.md | 71c79c0 |
 | lowest input frequency at ff_hot | `make low_frequency` | doc/low_frequency.md | f80b2d1 |
 | noise floor by stage | `make noise_split` | doc/noise_split.md | 9526f63 |
-| least input amplitude against frequency, with the model | `make sensitivity` | doc/sensitivity.md | 9526f63 |
+| least input amplitude against frequency, with the model | `make sensitivity` | doc/sensitivity.md | ecef0f6 |
 
 The crossings ran on the circuits of commit f58fb47, and every specification row holds at every
 crossing, except power at ff with 1.98 V (4.5 and 6.8 mW), which the specification sets at tt

@@ -37,7 +37,7 @@ blocks. No figure is measured on silicon.
 
 ## Results at the sign-off corners
 
-From CI run `bash .ci/run` on a clean clone of commit 9526f63 (CI=true, empty HOME), which ended
+From CI run `bash .ci/run` on a clean clone of commit ecef0f6 (CI=true, empty HOME), which ended
 SIGNOFF PASS for signoff/coqdiv8.toml (26 of 26 specification items, 3 planted faults caught) and
 for signoff/coqdiv8_core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives high).

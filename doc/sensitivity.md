@@ -2,7 +2,7 @@
 
 # Sensitivity
 
-The least amplitude at RF_IN (mVpp from the 50 ohm source) at which the chain divides by 8, from 0.1 to 2 GHz, on the transistors and from a gain model. The runs simulated coqdiv8_core from the extracted layout and coqdiv8_inamp, coqdiv8_outmux and sky130_fd_sc_hd__dfxtp_1 from the schematic, on commit 9526f63 with uncommitted changes.
+The least amplitude at RF_IN (mVpp from the 50 ohm source) at which the chain divides by 8, from 0.1 to 2 GHz, on the transistors and from a gain model. The runs simulated coqdiv8_core from the extracted layout and coqdiv8_inamp, coqdiv8_outmux and sky130_fd_sc_hd__dfxtp_1 from the schematic, on commit ecef0f6.
 
 Each transistor point is a search over amplitude on the sens bench, with one run of `signoff sim signoff/coqdiv8.toml sens --corner CORNER --at fin=F --at vpk=V --samples 0` for each amplitude tried (V is the peak amplitude in volts). The search tries 1600 mVpp, then 10 mVpp, and then splits the bracket 5 times in log amplitude, which leaves it about 17 % wide. A run divides when its ratio is 7.99 to 8.01, and a run with no output edges counts as failing. The transistor column gives the highest failing and the lowest dividing amplitude.
 
