@@ -102,8 +102,9 @@ that now covers it.
      - minor
      - ss_hot is a corner, so divide_1g0 holds there on the extracted core too. On the
        extracted core ss_cold is now the slower of the two (1.1 against 1.2 GHz).
-     - Row divide_1g0 at ss_hot on the extracted core. The extracted fmax at both slow corners
-       is recorded in doc/fmax.md (``make fmax``).
+     - Row divide_1g0 at ss_hot on the extracted core. The model bench brackets the extracted
+       fmax at every corner in CI, and ``make fmax_supply`` records it at three supplies
+       (doc/fmax_supply.md).
    * - R11
      - With no input every inverter ahead of the equaliser rests at its trip point, so the
        macro draws more than while dividing (0.81 mA at tt and 2.6 mA at ff_hot on the first

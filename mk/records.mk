@@ -34,21 +34,6 @@ mismatch:
 		--command "make mismatch" --signoff "$(MISMATCH_RUN)" --out doc/mismatch.md
 	@exit $$(cat $(RECORDS)/mismatch.status)
 
-# The fast bench swept in frequency at the slow corners, on the extracted core.
-# Sixteen input periods leave room for the slower start of the slow corners.
-# signoff sim exits non-zero because the failing end of the sweep misses the
-# row. records/fmax.py then refuses any point that neither divided nor stopped.
-FMAX_CORNERS := ss_cold,ss_hot
-FMAX_FREQUENCIES := 1.0g,1.1g,1.2g,1.3g,1.4g,1.5g,1.6g
-FMAX_RUN := signoff sim signoff/coqdiv8.toml fast --corner $(FMAX_CORNERS) --at periods=16 --at fin=$(FMAX_FREQUENCIES)
-
-.PHONY: fmax
-fmax:
-	@mkdir -p $(RECORDS)
-	$(FMAX_RUN) -j $(JOBS) --out $(RECORDS)/fmax > $(RECORDS)/fmax.log 2>&1 || true
-	$(PYTHON) records/fmax.py --run $(RECORDS)/fmax --log $(RECORDS)/fmax.log --corners $(FMAX_CORNERS) \
-		--frequencies $(FMAX_FREQUENCIES) --command "make fmax" --out doc/fmax.md
-
 comma := ,
 
 # SWEEPS TABULATED BY records/sweep.py

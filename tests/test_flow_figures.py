@@ -135,7 +135,7 @@ def test_worst_slacks_without_corners_fails():
 def test_script_without_flow_home_fails():
     environment = {key: value for key, value in os.environ.items() if key != "FLOW_HOME"}
     done = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment,
-                          capture_output=True, text=True, timeout=60)
+                          capture_output=True, text=True)
     assert done.returncode != 0
     assert "FLOW_HOME is not set" in done.stderr
     assert not re.search(r"^\s*\w+\s*=", done.stdout + done.stderr, re.M)

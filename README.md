@@ -110,7 +110,6 @@ Each record is a make target whose table names the commit that its run started o
 |---|---|---|---|
 | crossings of the specification's ranges | `make crossings` | doc/crossings.md | f58fb47 |
 | 50-sample mismatch of sens, hold and idle | `make mismatch` | doc/mismatch.md | a69c9b1 |
-| fmax at the slow corners, 0.1 GHz steps | `make fmax` | doc/fmax.md | a69c9b1 |
 | model against the transistors at three supplies | `make fmax_supply` | doc/fmax_supply.md | 71c79c0 |
 | model on the core's schematic | `make model_schematic` | doc/model_schematic.md | 71c79c0 |
 | power against input frequency at tt | `make power` | doc/power.md | 71c79c0 |
@@ -120,11 +119,11 @@ Each record is a make target whose table names the commit that its run started o
 
 The crossings ran on the circuits of commit f58fb47, and every specification row holds at every
 crossing, except power at ff with 1.98 V (4.5 and 6.8 mW), which the specification sets at tt
-alone, and the stretch noise floor. The mismatch records and the 0.1 GHz fmax sweep ran on
-commit a69c9b1, before the output select's d8 buffer and driver were skewed for duty (3c2851b),
-and were not run again after that change, which touches neither the core nor the divide ratio's
-measure at the 90 % rising edge. No circuit changed after 71c79c0. `make plots` draws the
-datasheet's plots from the tables in doc/records.
+alone, and the stretch noise floor. The mismatch records ran on commit a69c9b1, before the
+output select's d8 buffer and driver were skewed for duty (3c2851b), and were not run again after
+that change, which touches neither the core nor the divide ratio's measure at the 90 % rising
+edge. No circuit changed after 71c79c0. `make plots` draws the datasheet's plots from the tables
+in doc/records.
 
 ## Layout
 
@@ -161,7 +160,6 @@ hand on a faulted copy, t_r rose from 294 to 393 ps at tt and the model's fmax f
 | the core's layout picture | `make layout-png` |
 | crossing corners, outside CI | `make crossings` |
 | 50-sample mismatch records, outside CI | `make mismatch` |
-| fmax of the extracted core at the slow corners, outside CI | `make fmax` |
 | the records of the model, power, low frequency, noise and sensitivity, outside CI | `make fmax_supply model_schematic power low_frequency noise_split sensitivity` |
 | the datasheet's plots from the recorded tables | `make plots` |
 | the window counter through the stock OpenROAD flow alone | `make flow` |

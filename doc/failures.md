@@ -92,8 +92,9 @@ all three. Stage 1 toggled irregularly. With the extraction simulated as a netli
 PMOS pair 1.5 times wider and a holding pair twice as wide still failed, a PMOS pair at 0.75
 times divided but lowered fmax at ss_hot, and an input pair 1.33 times wider divided and raised
 fmax. The latch input pair is now 4 um (two fingers of 2 um), so it overturns the PMOS pair
-against the wiring. The drawn core then divides at both fs crossings, and fmax is 1.2 GHz at
-ss_hot and 1.1 GHz at ss_cold (doc/fmax.md).
+against the wiring. The drawn core then divides at both fs crossings, and a 0.1 GHz sweep of the
+fast bench on commit a69c9b1 put fmax at 1.2 GHz at ss_hot and 1.1 GHz at ss_cold. The model
+bench now brackets it at 1.22 and 1.18 GHz (doc/fmax_supply.md).
 
 ## Unequal clock feeds to stage 1 (layout)
 After the clock lines moved out, the ck track from the clock generator ran 7.2 um further than
