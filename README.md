@@ -34,9 +34,10 @@ for signoff/coqdiv8.toml (lock, 26 of 26 specification items and 3 of 3 planted 
 SIGNOFF PASS for signoff/coqdiv8_core.toml. Two earlier clean-clone runs, on 9526f63 and
 460e0ec, gave the same row figures. Every chain-level figure simulates the core from its extraction
 (capacitance only) and the amplifier and output select from their schematics, with estimated
-wires between the blocks. Later commits changed only README.md and doc/, and retired the
-fixed-step fmax record (records/fmax.py and its test), which the model bench replaces. doc/datasheet.md
-presents the same run for the engineer who integrates the macro.
+wires between the blocks. Later commits changed README.md and doc/, retired the fixed-step fmax
+record (records/fmax.py and its test), which the model bench replaces, and dropped a time-out from
+one flow test. A clean-clone run on 8df90fb, after them, gave the same row figures in 9.1 minutes.
+doc/datasheet.md presents the same run for the engineer who integrates the macro.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
