@@ -16,6 +16,10 @@ ROW_LINE = re.compile(r"^row (?P<name>\S+), (?P<status>[^:]+): (?P<rest>.*)$")
 COUNT = re.compile(r"(?P<count>\d+) values from \S+ to \S+(?:, (?P<outside>\d+) outside)?\s*$")
 SAMPLE = re.compile(r"^(?P<corner>\S+) sample (?P<index>\d+)$")
 PRINTOUT = re.compile(r"^(?P<bench>\w+) (?P<where>\S+): (?P<pairs>\w+=.*)$")
+STATUS = re.compile(r"^(?P<verdict>met|missed|measured|not measured)(?P<schematic> on the schematic)?"
+                    r"(?P<stretch> \(stretch\))?$")
+KIT_CELL = re.compile(r"^sky130_(fd|ef)_sc_")
+SCHEMATIC = ".schematic.spice"
 
 
 class RecordError(Exception):
@@ -122,6 +126,9 @@ def read_log(path):
         match = ROW_LINE.match(line)
         if match:
             status = match["status"]
+            if not STATUS.match(status):
+                raise RecordError(f"{path}: row {match['name']} has the status '{status}', "
+                                  "which signoff does not print")
             count = COUNT.search(match["rest"])
             reason = ""
             if status.startswith("not measured"):
@@ -170,6 +177,7 @@ def collect(folder, log, rows, corners=None):
     figures = read_values(folder / "spec" / "values.csv")
     table = read_table(folder / "spec" / "table.md")
     verdicts, printed = read_log(log)
+    sources = read_netlists(folder)
 
     abouts = {}
     for name, row in rows.items():
@@ -194,11 +202,7 @@ def collect(folder, log, rows, corners=None):
         collected[name]["figures"].append((where, value, netlist))
 
     for name, record in collected.items():
-        table_word = record["table"]["Status"].split()[0]
-        log_word = record["verdict"][0].split()[0]
-        if table_word != log_word:
-            raise RecordError(f"row {name} is '{record['table']['Status']}' in table.md "
-                              f"but '{record['verdict'][0]}' in {log}")
+        record["status"] = status(name, record["table"]["Status"], record["verdict"][0], log, sources)
         values = record["verdict"][1]
         if values is not None and values != len(record["figures"]):
             raise RecordError(f"row {name} has {len(record['figures'])} figures but {values} in {log}")
@@ -216,19 +220,69 @@ def number(value):
     return f"{value:.5g}"
 
 
-def provenance(folder):
-    """Which cells the run simulated from the schematic and which from the extracted layout."""
+def read_netlists(folder):
+    """Blocks and kit cells of the run, each split into (extracted, schematic), from its netlists folder."""
     netlists = sorted((folder / "netlists").glob("*.spice"))
     if not netlists:
         raise RecordError(f"{folder / 'netlists'} holds no cell netlists")
-    schematic = [path.name.removesuffix(".schematic.spice") for path in netlists
-                 if path.name.endswith(".schematic.spice")]
-    extracted = [path.name.removesuffix(".spice") for path in netlists
-                 if not path.name.endswith(".schematic.spice")]
-    if not extracted:
-        return f"Every figure is from the schematic ({', '.join(schematic)})."
-    return (f"The run simulated {', '.join(extracted)} from the extracted layout and "
-            f"{', '.join(schematic) or 'no cell'} from the schematic.")
+    extracted = [path.name.removesuffix(".spice") for path in netlists if not path.name.endswith(SCHEMATIC)]
+    schematic = [path.name.removesuffix(SCHEMATIC) for path in netlists if path.name.endswith(SCHEMATIC)]
+    both = sorted(set(extracted) & set(schematic))
+    if both:
+        raise RecordError(f"{folder / 'netlists'} holds both the extracted and the schematic netlist of "
+                          f"{', '.join(both)}, so it does not show which one the run simulated")
+    blocks = tuple([name for name in names if not KIT_CELL.match(name)] for names in (extracted, schematic))
+    kit = tuple([name for name in names if KIT_CELL.match(name)] for names in (extracted, schematic))
+    return blocks, kit
+
+
+def joined(names):
+    if len(names) == 1:
+        return names[0]
+    return f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def cell_names(blocks, kit, listed):
+    """Blocks by name, then kit cells as one group, whose names follow in parentheses if listed."""
+    if not kit:
+        return joined(blocks)
+    return joined(blocks + ["kit cells" + f" ({', '.join(kit)})" * listed])
+
+
+def sources_text(sources):
+    """The netlists of the run as a Status column gives them."""
+    (extracted, schematic), (kit_extracted, kit_schematic) = sources
+    if not extracted and not kit_extracted:
+        return "every cell schematic"
+    if not schematic and not kit_schematic:
+        return "every cell extracted"
+    return (f"{cell_names(extracted, kit_extracted, False)} extracted, "
+            f"{cell_names(schematic, kit_schematic, False)} schematic")
+
+
+def status(name, table_status, log_status, log, sources):
+    """Signoff's verdict of a row with the run's netlists in place of its own wording."""
+    table_match = STATUS.match(table_status)
+    if not table_match:
+        raise RecordError(f"row {name} has the status '{table_status}' in table.md, which signoff does not write")
+    log_match = STATUS.match(log_status)
+    if table_match.group("verdict", "schematic") != log_match.group("verdict", "schematic"):
+        raise RecordError(f"row {name} is '{table_status}' in table.md but '{log_status}' in {log}")
+    (_, schematic), (_, kit_schematic) = sources
+    if table_match["schematic"] and not schematic and not kit_schematic:
+        raise RecordError(f"row {name} is '{table_status}' but the run's netlists hold no schematic")
+    return f"{table_match['verdict']}, {sources_text(sources)}" + " (stretch)" * bool(table_match["stretch"])
+
+
+def provenance(folder):
+    """Which cells the run simulated from the schematic and which from the extracted layout."""
+    (extracted, schematic), (kit_extracted, kit_schematic) = read_netlists(folder)
+    if not extracted and not kit_extracted:
+        return f"Every figure is from the schematic of {cell_names(schematic, kit_schematic, True)}."
+    if not schematic and not kit_schematic:
+        return f"Every figure is from the extracted layout of {cell_names(extracted, kit_extracted, True)}."
+    return (f"The run simulated {cell_names(extracted, kit_extracted, True)} from the extracted layout and "
+            f"{cell_names(schematic, kit_schematic, True)} from the schematic.")
 
 
 def outside_text(record):
@@ -285,7 +339,7 @@ def crossings(collected, corners, names, config, command, run, folder):
         set_at = ", ".join(record["row"].get("corners", ["every corner"]))
         cells = [number(by_corner[corner]) if corner in by_corner else "" for corner in names]
         lines.append(f"| {name} | {set_at} | {record['table']['Limit']} | {record['unit']} | "
-                     + " | ".join(cells) + f" | {outside_text(record)} | {record['table']['Status']} |")
+                     + " | ".join(cells) + f" | {outside_text(record)} | {record['status']} |")
     return lines + reasons(collected)
 
 
@@ -322,7 +376,7 @@ def mismatch(collected, corners, config, command, run, folder):
             spread = [str(len(samples)), number(min(samples)), number(max(samples)),
                       number(statistics.mean(samples)), number(statistics.stdev(samples)), worst]
         table.append(f"| {name} | {corner} | {record['table']['Limit']} | {record['unit']} | "
-                     + " | ".join(spread) + f" | {outside_text(record)} | {record['table']['Status']} |")
+                     + " | ".join(spread) + f" | {outside_text(record)} | {record['status']} |")
 
     lines = header("Mismatch records", command, run, config, folder, " The samples use signoff's fixed seeds.")
     lines += corner_table(corners, used)
