@@ -6,8 +6,10 @@ The plan was read by reviewers who had no part in it, each looking for one kind 
 from the kit's model parameters and the sky130_fd_sc_hd Liberty. A second reading of the plan
 added R8. The first cut's schematic was then run at the corners and crossings, and a fresh
 reading of the plan and circuits for the parts still to be built gave R9 to R18. Characterising
-the extracted core for the model gave R19. The table keeps each finding with the test or run
-that now covers it.
+the extracted core for the model gave R19. Runs of the signed-off design's extracted core at the
+slow corners, and a fresh reading of the plan for the divide-by-8/9 mode, the power-down and the
+whole macro, gave R20 to R26. The table keeps each finding with the test or run that now covers
+it.
 
 .. list-table::
    :header-rows: 1
@@ -176,3 +178,64 @@ that now covers it.
        cross-coupled pair, which must fit in 0.57 of an input period (doc/model.md).
      - Row model_fmax at every corner, ``make fmax_supply`` at three supplies and
        ``make model_schematic`` on the schematic.
+   * - R20
+     - The extracted chain divided at 1.1 GHz and failed at 1.2 GHz at ss_cold, and one of 20
+       mismatch samples slipped at 1.1 GHz, so the margin above the 1.0 GHz headline was about
+       10 %. The core alone stopped between 1.2 and 1.3 GHz at both slow corners, where its
+       schematic without wires reached 2.3 GHz. q1 took the whole half period to rise, and the
+       first restorer decided 505 ps after the CKB edge at ss_cold.
+     - serious
+     - Stage 1 has twice the fingers of stages 2 and 3, and every latch input pair and restorer
+       input pair is low Vt (doc/failures.md, speed margin of the drawn core).
+     - Project rows divide_1g2 at every corner and divide_1g2_mismatch (10 samples at ss_cold
+       and ss_hot), and ``make mismatch`` with 50 samples at 1.2 GHz at both slow corners
+       (doc/mismatch.md). The model bench prints the restorer's decision time at every corner.
+   * - R21
+     - The record tables of extracted runs said "met on the schematic" in their status column,
+       the sign-off's own wording, while their header said that the core was extracted.
+     - minor
+     - records/record_table.py writes the status from the run's netlists, naming the extracted
+       blocks and the schematic ones.
+     - tests/test_record_table.py, and the tables that ``make mismatch`` and ``make crossings``
+       write.
+   * - R22
+     - A master restorer, the phase selector's flops and gates and a small clock generator for
+       stage 3 add about 0.2 mW at tt for the divide-by-8/9 mode, against 2.54 mW, and a taper
+       of stages 2 and 3 cannot return it.
+     - medium
+     - The power at tt is held at 2.8 mW, inside the specification's 3.0 mW, and the README
+       splits it by block.
+     - Project row power_budget at tt.
+   * - R23
+     - The noise floor at ss_hot was -150.55 dBc/Hz. A heavier CK and about 10 fF of drawn
+       wiring on amp cost about 0.1 dB each, and the same wiring lowers the 0.9 GHz gain at
+       ss_cold from 4.09 to about 3.7.
+     - medium
+     - The floor at ss_hot is held at or below -150.3 dBc/Hz with its margin in the README,
+       and amplifier and clock generator width may buy it back up to 2.9 mW at tt.
+     - Project row noise_floor_hot at ss_hot, and row divide_0g9_250mv at ss_cold. The drawn
+       amplifier's wiring on amp is not yet in any figure, because the amplifier is not drawn.
+   * - R24
+     - Narrowing the first restorer's input pair to lighten q1 would raise its decision time
+       at ss_cold to about 630 ps and fail divide_1g0, because the pair costs q1 only about
+       1.5 fF. A wider clock-powered PMOS pair with the old input pair would not be overturned.
+     - medium, serious if taken
+     - The restorer input pair keeps its 1 um. Stage 1 widens its input pair, clock switches
+       and PMOS pair together.
+     - Rows divide_1g0 and divide_1g2 at ss_cold, and the restorer time that the model bench
+       prints.
+   * - R25
+     - A power-down switch in series with Rf near half the supply has 0.2 to 5 Mohm at
+       ss_cold, 3 to 80 times Rf, and the bias settling fails past about 20 Rf while the
+       high-pass corner only falls.
+     - minor
+     - The switch goes at the in end of Rf, at most a fifth of Rf at ss_cold with body bias.
+     - Not built yet: the power-down mode is not in the design. inamp_startup at every corner
+       is the row that will cover it.
+   * - R26
+     - The loop-gain bench breaks the loop between the amplifier's two subcircuits, which a
+       flat extraction of one drawn cell would not have.
+     - minor
+     - The amplifier is to be drawn as two leaf cells, bias network and inverter.
+     - Not built yet: the amplifier is not drawn. inamp_stability on the extracted amplifier
+       will cover it.

@@ -17,7 +17,7 @@ CLOCK = {
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "met1_label": (68, 5), "met2_label": (69, 5),
+    "met2": (69, 20), "lvtn": (125, 44), "met1_label": (68, 5), "met2_label": (69, 5),
 }
 
 W = 5.0         # half width of a stage column
@@ -173,10 +173,13 @@ def inverter(name, y_n, y_p, y_t, wn, nfn, wp, nfp):
 
 
 # LATCH
-def latch_half():
-    # The q side of the latch is the mirror image of this half.
-    cell = layout.create_cell("coqdiv8_latch_half")
+def latch_half(name, fingers):
+    # The q side of the latch is the mirror image of this half. fingers is the finger count of the input pair,
+    # the clock switch and the clock-powered pmos alike, and must be even so that the outputs stay on the outer
+    # columns of the switch.
+    cell = layout.create_cell(name)
     x0 = 1.55
+    outputs, inner = list(range(0, fingers + 1, 2)), list(range(1, fingers + 1, 2))
     tap(cell, 0, W, 0.07)
     rect(cell, "met1", 0, 0.0, W, 0.55)
     tap(cell, 0, W, 6.15 + RISE)
@@ -188,10 +191,21 @@ def latch_half():
     rect(cell, "nwell", -0.2, 4.6 + RISE, W + 0.2, 6.74 + RISE)
 
     # DEVICES
-    mos(cell, x0, 0.77, INPUT_W, 2, contacts=[2], reach={0: 0.3, 2: 0.3})                      # input
-    hold = mos(cell, x0 + 1.47, 0.77, 0.42, 1, contacts=[0], reach={0: 0.3})                 # holding
-    switch = mos(cell, x0, 3.09 + RISE, 1.0, 2, contacts=[0, 1, 2], reach={1: 2.1 + RISE})                 # clock switch
-    load = mos(cell, x0, 4.90 + RISE, 0.6, 2, contacts=[1], reach={0: 4.42 + RISE, 2: 4.42 + RISE})               # clock-powered pmos
+    pair = mos(cell, x0, 0.77, INPUT_W, fingers, contacts=[2], reach={i: 0.3 for i in outputs})                # input
+    hold = mos(cell, x0 + 0.57 + PITCH * fingers, 0.77, 0.42, 1, contacts=[0], reach={0: 0.3})                 # holding
+    switch = mos(cell, x0, 3.09 + RISE, 1.0, fingers, contacts=list(range(fingers + 1)),
+                 reach={i: 2.1 + RISE for i in inner})                                                         # clock switch
+    load = mos(cell, x0, 4.90 + RISE, 0.6, fingers, contacts=[1], reach={i: 4.42 + RISE for i in outputs})    # clock-powered pmos
+
+    # Low-Vt input pair, its implant 0.415 um or more from the holding gate
+    rect(cell, "lvtn", x0 - 0.18, 0.46, x0 + 0.3 + PITCH * fingers + 0.15, 0.77 + INPUT_W + 0.43)
+
+    # INPUT DRAINS
+    # With more than two fingers the drains between the sources are strapped on met1.
+    if len(inner) > 1:
+        for cx in inner:
+            mcon(cell, pair[cx], 2.35)
+        hwire(cell, "met1", pair[inner[0]] - 0.145, pair[inner[-1]] + 0.145, 2.35)
 
     # OUTPUT
     mcon(cell, hold[1], 0.98)
@@ -199,10 +213,11 @@ def latch_half():
     via(cell, 0.75, 0.98)
     for cx in switch[0::2]:
         mcon(cell, cx, 3.59 + RISE)
-    hwire(cell, "met1", 0.59, switch[2] + 0.145, 3.59 + RISE)
+    hwire(cell, "met1", 0.59, switch[-1] + 0.145, 3.59 + RISE)
     via(cell, 0.75, 3.59 + RISE)
-    mcon(cell, load[1], 5.2 + RISE)
-    hwire(cell, "met1", 0.59, load[1] + 0.145, 5.2 + RISE)
+    for cx in load[1::2]:
+        mcon(cell, cx, 5.2 + RISE)
+    hwire(cell, "met1", 0.59, load[-2] + 0.145, 5.2 + RISE)
     via(cell, 0.75, 5.2 + RISE)
     vwire(cell, "met2", 0.75, 0.82, 5.36 + RISE)
 
@@ -225,8 +240,8 @@ def latch_half():
     return cell
 
 
-def latch(half):
-    cell = layout.create_cell("coqdiv8_latch")
+def latch(name, half):
+    cell = layout.create_cell(name)
     place(cell, half)
     place(cell, half, mirror=True)
     hwire(cell, "met1", -CK_X - 0.16, CK_X + 0.16, CK_BUS)
@@ -241,8 +256,8 @@ def latch(half):
 
 
 
-def stage(cell_latch):
-    cell = layout.create_cell("coqdiv8_stage")
+def stage(name, cell_latch):
+    cell = layout.create_cell(name)
     place(cell, cell_latch)
     place(cell, cell_latch, 0, MASTER_Y)
 
@@ -280,6 +295,7 @@ def restorer():
     y_n, y_p, y_t, _ = row(upper, 0, W, 1.0, 0.84, 1.2)
     pair_n = mos(upper, 2.0, y_n, 1.0, 1, contacts=[0], reach={0: 0.3})
     pair_p = mos(upper, 2.0, y_p, 0.42, 1, down=True, contacts=[0], reach={0: y_t + 0.2})
+    rect(upper, "lvtn", 1.7, y_n - 0.31, 2.9, y_p - 0.42)   # low-Vt input pair, clear of the first inverter and the load
     rect(upper, "npc", pair_n[0] - 0.185, y_n + 1.0 + 0.15, pair_n[0] + 0.185, y_p - 0.15)
     y_in, y_cross, y_drain = gate_y(y_n, 1.0), gate_y(y_p, 0.42, down=True), snap(y_n + 0.5)
     pad(upper, pair_n[0], y_in)
@@ -456,8 +472,9 @@ def build():
     feeds = [(13.6, 13.2), (12.8, 12.4), (12.0, 11.6), (11.2, 10.8)]
     clock, clock_info = clock_generator(13.4)
     place(top, clock)
-    half = latch_half()
-    stage_cell = stage(latch(half))
+    # Stage 1 runs at the input rate and has twice the fingers of stages 2 and 3.
+    stage_cells = [stage("coqdiv8_stage1", latch("coqdiv8_latch1", latch_half("coqdiv8_latch1_half", 4)))]
+    stage_cells += 2 * [stage("coqdiv8_stage", latch("coqdiv8_latch", latch_half("coqdiv8_latch_half", 2)))]
     restore_cell, restore = restorer()
     taps, taps_info = tap_row()
     stage_y, tap_y = 13.9, 29.4 + 2 * RISE
@@ -466,7 +483,7 @@ def build():
 
     for k, x in enumerate(centres):
         place(top, restore_cell, x, 0)
-        place(top, stage_cell, x, stage_y)
+        place(top, stage_cells[k], x, stage_y)
         if k:
             place(top, taps, x, tap_y)
 

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 # CONSTANTS
 
 RESOLVE_SHARE = 0.5  # differential that the next latch resolves, as a share of vdd
-RESTORE_FRACTION = 0.57  # share of an input period in which the first restorer must commit
+RESTORE_FRACTION = 0.62  # share of an input period in which the first restorer must commit, fitted (doc/model.md)
 EDGE_SIGMAS = 6.0  # edge jitter allowance, in rms jitter
 
 

@@ -7,7 +7,10 @@
 xclkgen amp ck ckb vdd vss coqdiv8_clkgen
 
 * STAGE 1
-xdiv1 ck ckb q1 qb1 vdd vss coqdiv8_div2
+* Twice the fingers of stages 2 and 3, because q1 carries the first restorer's
+* input and the longest wires, and the restorer after it sets the highest input
+* frequency.
+xdiv1 ck ckb q1 qb1 vdd vss coqdiv8_div2 fingers=4
 xrestore1 q1 qb1 ck2 ck2b vdd vss coqdiv8_restore
 
 * STAGE 2

@@ -1,9 +1,10 @@
 .subckt coqdiv8_restore inp inn out outb vdd vss
 * DIFFERENTIAL INPUT WITH CROSS-COUPLED LOADS
 * The pair decides on the sign of inp-inn when the latch is transparent, and
-* the PMOS loads keep the decision while the held-high input droops.
-xmnp xn inp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; wins against the load, light on the latch output
-xmnn xp inn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the PMOS loads keep the decision while the held-high input droops. The pair is
+* low Vt, so it overcomes the load while the rising latch output is still low.
+xmnp xn inp vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  ; wins against the load, light on the latch output
+xmnn xp inn vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmpp xn xp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  ; only keeps the state through the droop
 xmpn xp xn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

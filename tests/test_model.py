@@ -32,12 +32,12 @@ def test_a_long_high_phase_raises_the_latch_limit():
 
 
 def test_restore_limit():
-    assert coqdiv8.restore_limit(570 * PS, 0.0) == pytest.approx(1.0e9)
+    assert coqdiv8.restore_limit(620 * PS, 0.0) == pytest.approx(1.0e9)
 
 
 def test_jitter_allowance_lowers_each_limit():
     jitter = 1 * PS
-    assert coqdiv8.restore_limit(564 * PS, jitter) == pytest.approx(1.0e9)
+    assert coqdiv8.restore_limit(614 * PS, jitter) == pytest.approx(1.0e9)
     assert coqdiv8.latch_limit(244 * PS, 0.0, jitter) == pytest.approx(2.0e9)
 
 
@@ -49,7 +49,7 @@ def test_fmax_takes_the_lowest_limit_in_either_order():
     slow_restore = corner(restore=600 * PS, handover_master=150 * PS, handover_slave=170 * PS)
     frequency, name = coqdiv8.fmax(slow_restore)
     assert name == "restore"
-    assert frequency == pytest.approx(0.57 / 600e-12)
+    assert frequency == pytest.approx(0.62 / 600e-12)
 
     slow_slave = corner(restore=100 * PS, handover_master=150 * PS, handover_slave=400 * PS)
     assert coqdiv8.fmax(slow_slave) == (pytest.approx(1.25e9), "slave")

@@ -1,0 +1,6 @@
+coqdiv8 speed margin, 1.2 GHz at 600 mVpp
+.param fin=1.2g vpk=0.3
+* Four output periods to settle, four to measure, and slack for the first edge.
+.param periods=10
+.include $ROOT/bench/chain.inc
+.end

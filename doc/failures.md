@@ -149,3 +149,31 @@ even at a 1 V differential, where the transistors stopped dividing at about 1.97
 toggled, but the restorer committed only at the next CKB edge and the second stage lost a cycle.
 The model now also holds the restorer's decision time, from the CKB edge to the sign change of its
 cross-coupled pair, to 0.57 of an input period, and takes the lowest limit (doc/model.md).
+
+## Speed margin of the drawn core (ss_cold, ss_hot)
+The signed-off core divided alone up to 1.2 GHz and failed at 1.3 GHz at both slow corners, and
+the chain failed at 1.2 GHz at ss_cold, 10 % above the headline frequency. q1 took the whole half
+period to rise, and the first restorer decided 505 ps after the CKB edge at ss_cold. We tracked
+the core's fmax at the two slow corners and the restorer's decision time (t_r, from the CKB edge
+to the sign change of the restorer's cross-coupled pair) at every step.
+
+- What-if runs on the extraction of commit a7cc104, with device widths or wiring capacitors
+  scaled in the extracted netlist and the core testbench's stimulus, bisected to 0.03 GHz: the
+  unchanged core reached 1.20 and 1.27 GHz (t_r 512 and 458 ps). The restorer input pair at 2 um
+  lowered t_r to 485 ps but left fmax at 1.20 and 1.23 GHz, and at 3 um fmax fell. Half the
+  wiring on q1 and qb1 gave 1.36 and 1.45 GHz. Stage 1 at 1.5 and 2 times its widths gave 1.48
+  and 1.61 GHz at ss_cold. Stages 2 and 3 at 0.8 times changed nothing, and at 0.6 times, with the
+  holding pair left at its minimum width, the core stopped dividing at 1.0 GHz.
+- First attempt, drawn: stage 1 with four fingers in each input pair, clock switch and PMOS pair
+  (twice stages 2 and 3). The core divided at 1.4 GHz and failed at 1.5 GHz at both slow
+  corners, short of the 1.5 GHz aim, because the wider cell put 10.3 fF of wiring on q1 against
+  8.7 fF. At 1.45 GHz stage 1 itself divided by 3, so the latch, not the restorer, now set the
+  limit, and what-if runs with a faster restorer (low-Vt input pair, 2 um) lowered t_r to 381 ps
+  at ss_cold without moving fmax. The master senses the slave's held level near |Vtp|, which
+  leaves a regular-Vt input pair little overdrive at ss_cold.
+- Second attempt: no vss strap between q1 and qb1 in stage 1's column. q1 to vss fell from 3.23
+  to 2.32 fF but q1 to qb1 rose from 1.88 to 2.32 fF, which counts twice as the two switch in
+  opposite directions, so nothing was gained and the strap stayed.
+- Third attempt: every latch input pair and every restorer input pair low Vt, with the lvtn
+  implant 0.415 um or more from the regular-Vt gates beside them. The core divides at 1.5 GHz at
+  ss_cold and 1.6 GHz at ss_hot.
