@@ -203,8 +203,7 @@ it.
        stage 3 add about 0.2 mW at tt for the divide-by-8/9 mode, against 2.54 mW, and a taper
        of stages 2 and 3 cannot return it.
      - medium
-     - The power at tt is held at 2.8 mW, inside the specification's 3.0 mW, and the README
-       splits it by block.
+     - The power at tt is held at 2.8 mW, inside the specification's 3.0 mW.
      - Project row power_budget at tt.
    * - R23
      - The noise floor at ss_hot was -150.55 dBc/Hz. A heavier CK and about 10 fF of drawn

@@ -9,7 +9,7 @@ CROSSING_BENCHES := inamp_ac inamp_loop inamp_start chain sens hold duty noise
 CROSSING_RUN := signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) --samples 0
 
 MISMATCH_CONFIG := records/coqdiv8_mismatch.toml
-MISMATCH_BENCHES := sens margin hold idle
+MISMATCH_BENCHES := sens margin_record hold idle
 MISMATCH_RUN := signoff sim $(MISMATCH_CONFIG) $(MISMATCH_BENCHES)
 
 .PHONY: crossings mismatch

@@ -16,7 +16,7 @@ The prediction is the lowest of three limits. T is the input period.
   and its Δ, the slave takes CKB and its own Δ, so a duty error shortens one latch's window and
   lengthens the other's.
 - **Restorer.** The first restorer must commit to the new state of stage 1 within κT of the CKB
-  edge that launched it, t_r + 6σ ≤ κT, with κ = 0.57. t_r runs from the rising crossing of CKB
+  edge that launched it, t_r + 6σ ≤ κT, with κ = 0.62. t_r runs from the rising crossing of CKB
   to the sign change of the restorer's cross-coupled pair (xn − xp).
 - **Clock.** A clock with linear edges reaches full swing within a half period, T/2 ≥ s / 0.6,
   where s is the slower 20 to 80 % edge of CK and CKB.
@@ -44,16 +44,38 @@ jumped to 840 to 900 ps at 1.2 GHz.
 | ss_hot | 456 ps | 1.225 / 1.25 GHz | 0.559 to 0.570 | 1.67 GHz |
 | ff_hot | 201 ps | 2.6 / 2.8 GHz | 0.523 to 0.563 | 3.98 GHz |
 
-κ = 0.57 lies within all four ranges or 0.011 short of them. It is fitted, not derived. The
-restorer decides while stage 1 is in hold and its input is the held level near |Vtp|, and the
-model does not describe that decision. The latch limit sits well above the restorer limit at
-every corner (3.0 GHz at tt, 1.8 GHz at ss_cold), so it binds only if the restorers are made
-faster.
+κ = 0.57 lay within all four ranges or 0.011 short of them on that core. It is fitted, not
+derived. The restorer decides while stage 1 is in hold and its input is the held level near
+|Vtp|, and the model does not describe that decision.
 
-We checked the form on netlists that did not set κ. On the schematic of the core, with no
-extracted wiring and about twice the speed, the model bench met its 10 % at every corner
-(doc/model_schematic.md), and on the extraction it held at three supplies from 1.62 to 1.98 V at
-each corner's process and temperature (doc/fmax_supply.md).
+## Refit on the core with low-Vt input pairs
+
+Stage 1 now has twice the fingers of stages 2 and 3, and every latch and restorer input pair is
+low Vt (doc/failures.md, speed margin of the drawn core). The model bench on that core, run with
+`signoff sim` on the circuits of commit 8767c8d while κ was still 0.57, gave the figures below.
+The model then read 12.1 % low at ss_cold and failed its 10 %.
+
+| corner | t_r at 1.0 GHz | transistors divide / fail | (t_r + 6σ) × f at the bracket's middle |
+|---|---|---|---|
+| tt | 231 ps | 2.64 / 2.70 GHz | 0.620 |
+| ss_cold | 394 ps | 1.62 / 1.66 GHz | 0.648 |
+| ss_hot | 359 ps | 1.62 / 1.66 GHz | 0.591 |
+| ff_hot | 160 ps | 3.72 / 3.80 GHz | 0.606 |
+
+κ = 0.62 sits between the least and greatest of these (0.591 and 0.648), so the model reads about
+5 % high at ss_hot and 4 % low at ss_cold. Note that the restorer no longer fails first. In
+scratch runs of the core testbench's stimulus on the extracted core at ss_cold, stage 1 itself
+divided by 3 just above fmax (at 1.625 GHz), and the restorer followed it. The restorer's decision
+time still tracks stage 1, because its input is q1, so the restorer limit stays as the model's
+measure of speed, but with a constant fitted on this core and not a mechanism of its own. The
+latch limit, which reads the hand-over at half the supply, lies at 2.3 to 2.6 GHz at ss_cold and
+does not describe the failure either.
+
+We checked the form on netlists that did not set κ. On the first core's schematic, with no
+extracted wiring and about twice the speed, the model bench with κ = 0.57 met its 10 % at every
+corner (doc/model_schematic.md, not run again on this core), and on this extraction it is checked
+at three supplies from 1.62 to 1.98 V at each corner's process and temperature
+(doc/fmax_supply.md).
 
 ## Bench
 
