@@ -181,11 +181,16 @@ PLOTS = {"fmax": plot_fmax, "noise": plot_noise, "power": plot_power, "sensitivi
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("plots", nargs="*", default=list(PLOTS), choices=list(PLOTS))
+    # The names are checked here, because Python 3.11's argparse checks an empty nargs="*" list
+    # against its choices as one value.
+    parser.add_argument("plots", nargs="*", help=f"any of {', '.join(PLOTS)}; all when none is given")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args(argv)
+    unknown = [name for name in args.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot named {', '.join(unknown)}; choose from {', '.join(PLOTS)}")
     try:
-        for name in args.plots:
+        for name in args.plots or list(PLOTS):
             PLOTS[name](args.out)
     except RecordError as error:
         print(f"plots.py: {error}", file=sys.stderr)

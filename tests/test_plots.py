@@ -34,3 +34,10 @@ def test_missing_table_and_unknown_corner_fail(tmp_path):
         plots.read_table(tmp_path / "none.csv", COLUMNS)
     with pytest.raises(plots.RecordError):
         plots.by_corner([{"corner": "nokit_corner"}])
+
+
+def test_unknown_plot_name_fails(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        plots.main(["fmax", "nosuch", "--out", str(tmp_path)])
+    assert stop.value.code == 2
+    assert not list(tmp_path.iterdir())
