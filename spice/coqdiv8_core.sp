@@ -7,9 +7,8 @@
 xclkgen amp ck ckb vdd vss coqdiv8_clkgen
 
 * STAGE 1
-* Twice the fingers of stages 2 and 3, because q1 carries the first restorer's
-* input and the longest wires, and the restorer after it sets the highest input
-* frequency.
+* Twice the fingers of stages 2 and 3. Stage 1 alone runs at the input rate, and
+* its wiring on q1 and m weighs less against a wider cell.
 xdiv1 ck ckb q1 qb1 vdd vss coqdiv8_div2 fingers=4
 xrestore1 q1 qb1 ck2 ck2b vdd vss coqdiv8_restore
 

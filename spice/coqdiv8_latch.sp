@@ -1,6 +1,7 @@
-* fingers is the finger count of the input pair, the clock switches and the
-* PMOS pair. Stage 1 runs at the input rate and takes 4, stages 2 and 3 take 2.
 .subckt coqdiv8_latch d db ck q qb vdd vss fingers=2
+* fingers sets the input pair, the clock switches and the PMOS pair together:
+* 4 in stage 1, which runs at the input rate, and 2 in stages 2 and 3.
+
 * INPUT PAIR
 * Low Vt, because the held input near |Vtp| leaves a regular-Vt pair little
 * overdrive at ss_cold, and the pair is off behind the clock switch in hold.
