@@ -27,31 +27,30 @@ RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV
 
 ## Results
 
-The figures below come from one CI run (`bash .ci/run` with CI=true and an empty HOME) on a clean
-clone of commit ecef0f6, with ../shared beside it. It ended with exit 0 in 13.9 minutes of wall
-time on 8 cores, while the sensitivity record ran beside it on three of them, with SIGNOFF PASS
-for signoff/coqdiv8.toml (lock, 26 of 26 specification items and 3 of 3 planted faults) and
-SIGNOFF PASS for signoff/coqdiv8_core.toml. Two earlier clean-clone runs, on 9526f63 and
-460e0ec, gave the same row figures. Every chain-level figure simulates the core from its extraction
-(capacitance only) and the amplifier and output select from their schematics, with estimated
-wires between the blocks. Later commits changed README.md and doc/, retired the fixed-step fmax
-record (records/fmax.py and its test), which the model bench replaces, and dropped a time-out from
-one flow test. A clean-clone run on 8df90fb, after them, gave the same row figures in 9.1 minutes.
-doc/datasheet.md presents the same run for the engineer who integrates the macro.
+The figures below come from `signoff sim` runs of every bench at the four corners on the
+circuits of commit 8767c8d, with the model's constant as committed there, and the clean-clone CI
+run named at the end of this section gave the same row figures. Every chain-level figure
+simulates the core from its extraction (capacitance only) and the amplifier and output select
+from their schematics, with estimated wires between the blocks. doc/datasheet.md presents the
+same figures for the engineer who integrates the macro.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, divide by 8 at 1.0 GHz, 600 mVpp | chain | 7.99 to 8.01 | 8.0008 | | | | met, extracted core |
-| divide_1g0, the same at every corner | chain | 7.99 to 8.01 | 8.0008 | 8.0013 | 8.0002 | 8.0005 | met, extracted core |
+| function_tt, divide by 8 at 1.0 GHz, 600 mVpp | chain | 7.99 to 8.01 | 8.0006 | | | | met, extracted core |
+| divide_1g0, the same at every corner | chain | 7.99 to 8.01 | 8.0006 | 8.0007 | 8.0003 | 8.0005 | met, extracted core |
 | core_divide_1g0, the core alone (own configuration) | core | 7.99 to 8.01 | 8.0000 | 8.0000 | 8.0000 | 8.0000 | met, extracted core |
-| divide_0g9_250mv | sens | 7.99 to 8.01 | 8.0006 | 8.0002 | 8.0004 | 8.0006 | met, extracted core |
+| divide_1g2 (own row), 1.2 GHz, 600 mVpp | margin | 7.99 to 8.01 | 8.0004 | 8.0008 | 8.0002 | 8.0003 | met, extracted core |
+| divide_1g2_mismatch (own row), 10 samples | margin | 7.99 to 8.01 | | 8.0005 to 8.0012 | 8.0002 to 8.0002 | | met, extracted core |
+| divide_0g9_250mv | sens | 7.99 to 8.01 | 8.0007 | 8.0006 | 8.0005 | 8.0002 | met, extracted core |
 | divide_200m_hold | hold | 7.99 to 8.01 | 8.0003 | 8.0001 | 8.0003 | 8.0002 | met, extracted core |
-| hold margin of stage 3 (printed) | hold | | 670 mV | 867 mV | 622 mV | 488 mV | extracted core |
-| duty_cycle | duty | 45 to 55 % | 49.69 % | 50.91 % | 49.26 % | 49.32 % | met, extracted core |
-| duty_cycle_mismatch, 10 samples | duty | 45 to 55 % | 49.22 to 49.89 % | 49.92 to 51.29 % | | 49.04 to 49.44 % | met, extracted core |
-| power at 1.0 GHz, TEST low | chain | 3.0 mW at tt | 2.54 mW | (1.43 mW) | (1.70 mW) | (6.70 mW) | met, extracted core |
-| noise_floor, estimate from .noise | noise | -150 dBc/Hz | -154.81 | -153.12 | -150.55 | | met, extracted core |
-| noise_bias_offset (own row) | noise | 50 mV | 0.28 mV | 3.1 mV | 4.7 mV | | met, extracted core |
+| hold_margin (own row), stage 3 in hold at 200 MHz | hold | 250 mV at ff_hot | (668 mV) | (866 mV) | (620 mV) | 489 mV | met, extracted core |
+| duty_cycle | duty | 45 to 55 % | 49.66 % | 50.87 % | 49.22 % | 49.31 % | met, extracted core |
+| duty_cycle_mismatch, 10 samples | duty | 45 to 55 % | 49.38 to 49.99 % | 50.22 to 51.57 % | | 49.14 to 49.51 % | met, extracted core |
+| power at 1.0 GHz, TEST low | chain | 3.0 mW at tt | 2.68 mW | (1.54 mW) | (1.82 mW) | (6.87 mW) | met, extracted core |
+| power_budget (own row), the same figure | chain | 2.8 mW at tt | 2.68 mW | | | | met, extracted core |
+| noise_floor, estimate from .noise | noise | -150 dBc/Hz | -154.73 | -152.86 | -150.44 | | met, extracted core |
+| noise_floor_hot (own row), the same figure | noise | -150.3 dBc/Hz at ss_hot | | | -150.44 | | met by 0.14 dB, extracted core |
+| noise_bias_offset (own row) | noise | 50 mV | 0.56 mV | 3.1 mV | 4.7 mV | | met, extracted core |
 | test_count, counter co-simulated | selftest | 17 to 19 | 18 | | | | met, extracted core |
 | test_known_outputs (own row) | selftest | 0 | 0 | | | | met, extracted core |
 | highpass_corner | inamp_ac | 20 MHz | 9.82 MHz | 14.12 MHz | 10.07 MHz | 5.06 MHz | met, schematic amplifier |
@@ -59,12 +58,13 @@ doc/datasheet.md presents the same run for the engineer who integrates the macro
 | gain at 0.9 GHz (printed) | inamp_ac | | 9.84 | 4.09 | 11.42 | 6.86 | schematic amplifier, extracted core as load |
 | inamp_stability, phase margin | inamp_loop | 45 deg | 95.2 deg | 91.0 deg | 93.5 deg | 97.9 deg | met, schematic amplifier |
 | inamp_startup, bias within 10 mV | inamp_start | 1000 ns | 92 ns | 50 ns | 122 ns | 172 ns | met, schematic amplifier |
-| model_fmax, the model's error against the transistors | model | 10 % | 1.23 % | 5.88 % | 1.27 % | 1.27 % | met, model against extracted core |
-| fmax of the model (printed) | model | | 1.934 GHz | 1.125 GHz | 1.247 GHz | 2.818 GHz | model |
-| fmax of the transistors, middle of the last bracket (printed) | model | | 1.958 GHz | 1.196 GHz | 1.231 GHz | 2.783 GHz | extracted core |
-| select_div2 (own row), SEL 01 | select | 1.99 to 2.01 | 2.0002 | 2.0003 | 2.0001 | 2.0001 | met, extracted core |
-| select_div4 (own row), SEL 10 | select | 3.99 to 4.01 | 4.0003 | 4.0003 | 4.0001 | 4.0001 | met, extracted core |
-| select_div8 (own row), SEL 11 | select | 7.99 to 8.01 | 8.0003 | 8.0003 | 8.0001 | 8.0002 | met, extracted core |
+| model_fmax, the model's error against the transistors | model | 10 % | 1.27 % | 3.62 % | 3.90 % | 3.90 % | met, model against extracted core |
+| fmax of the model (printed) | model | | 2.673 GHz | 1.568 GHz | 1.724 GHz | 3.849 GHz | model |
+| fmax of the transistors, middle of the last bracket (printed) | model | | 2.639 GHz | 1.627 GHz | 1.659 GHz | 3.705 GHz | extracted core |
+| first restorer's decision time t_r at 1.0 GHz (printed) | model | | 231 ps | 394 ps | 359 ps | 160 ps | extracted core |
+| select_div2 (own row), SEL 01 | select | 1.99 to 2.01 | 2.0002 | 2.0002 | 2.0001 | 2.0001 | met, extracted core |
+| select_div4 (own row), SEL 10 | select | 3.99 to 4.01 | 4.0004 | 4.0004 | 4.0001 | 4.0001 | met, extracted core |
+| select_div8 (own row), SEL 11 | select | 7.99 to 8.01 | 8.0005 | 8.0007 | 8.0002 | 8.0003 | met, extracted core |
 | divider_startup (own row), ratio after 1 us | startup | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | met, extracted core |
 | idle_quiet (own row), DIV_OUT crossings with no input | idle | 0 | 0 | 0 | 0 | 0 | met, extracted core |
 | idle_current (own row), supply current with no input | idle | 1.65 mA at tt | 1.27 mA | (0.051 mA) | (0.58 mA) | (4.91 mA) | met, extracted core |
@@ -73,59 +73,86 @@ doc/datasheet.md presents the same run for the engineer who integrates the macro
 | flow_routed, routing violations | flow | 0 | 0 | | | | met, routed counter |
 | flow_setup, worst setup slack, slow and fast, 5 % derate | flow | 0 ns | 1.639 ns | | | | met, routed counter |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | flow | 0 ns | 0.157 ns | | | | met, routed counter |
-| divide_1g6 (stretch) | fast | 7.99 to 8.01 | 8.0004 | | | | met, extracted core |
-| noise_floor_stretch (stretch) | noise | -155 dBc/Hz | -154.81 | -153.12 | -150.55 | | missed, extracted core |
+| divide_1g6 (stretch) | fast | 7.99 to 8.01 | 8.0005 | 8.0031 | 8.0004 | 8.0003 | met, extracted core |
+| noise_floor_stretch (stretch) | noise | -155 dBc/Hz | -154.73 | -152.86 | -150.44 | | missed, extracted core |
 
-Figures in parentheses are printed for information only, because the specification sets the
-power row at tt and the idle current has no limit of its own. The logic and flow rows are judged
-once, at the tt entry, because an RTL simulation has no process corner and the flow times its own
-slow and fast Liberty corners. signoff/pending is empty.
+Figures in parentheses are printed for information only, because the row is set at one corner
+and the idle current has no limit of its own. The logic and flow rows are judged once, at the tt
+entry, because an RTL simulation has no process corner and the flow times its own slow and fast
+Liberty corners. The amplifier's rows (highpass_corner to inamp_startup) did not change, because
+neither the amplifier nor the clock generator that loads it changed. The stretch row divide_1g6
+is set at tt, and the other corners were run by hand.
 
-- The extracted core divides up to 1.18 GHz at ss_cold and 1.22 GHz at ss_hot, so the headline
-  row has 18 % of margin at the slowest corner. The first restorer, not the stage-1 latch, sets
-  that limit (doc/model.md, design review R19). The schematic without wires divided at 2.3 GHz
-  there (doc/model_schematic.md).
+The clean-clone CI run (`bash .ci/run` with CI=true, an empty HOME and ../shared beside it) on
+commit 07459fd ended with exit 0 in 26 minutes of wall time on 8 cores, while the 50-sample
+mismatch record ran beside it on all of them. It printed 195 passed for the tests of the
+measurement code, SIGNOFF OPEN for signoff/coqdiv8.toml (lock, 31 of 31 specification and
+project items, 3 of 4 planted faults, the fourth a listed miss) and SIGNOFF PASS for
+signoff/coqdiv8_core.toml, and gave the row figures above.
+
+signoff/pending lists three items. The planted fault restore_pair is no longer caught (below).
+Design review R25 and R26 belong to the power-down mode and the drawn amplifier, which are not
+built yet.
+
+### Speed margin
+
+- Nominally, the extracted chain divides up to 1.63 GHz at ss_cold and 1.66 GHz at ss_hot (the
+  model bench's bracket, above), 63 % above the 1.0 GHz headline at the slowest corner, against
+  1.20 GHz before. The core alone, driven by a square wave through 500 ohm, divides at 1.5 GHz
+  and not at 1.6 GHz at ss_cold, and at 1.6 GHz and not at 1.7 GHz at ss_hot (`signoff sim
+  signoff/coqdiv8_core.toml core --at fin=...` on commit 8767c8d).
+- Under mismatch, the chain divides at 1.2 GHz in all 50 samples at ss_cold (ratio 8.0005 to
+  8.0014) and all 50 at ss_hot (8.0002 to 8.0003), `make mismatch` (doc/mismatch.md) run on
+  commit 1472ded, whose circuits are those of 8767c8d. It also divides in every one of the 10
+  fixed-seed samples of the row divide_1g2_mismatch at both corners in CI.
+- Stage 1 has twice the fingers of stages 2 and 3, and the input pairs of every latch and every
+  restorer are low Vt. The attempts that led there, with their figures, are in doc/failures.md.
+  In scratch runs of the core testbench's stimulus just past fmax, stage 1 itself divided by 3,
+  so its latch, not the first restorer, now sets the limit. The restorer's decision time at
+  ss_cold is 394 ps, from 505 ps.
 - The model (model/coqdiv8.py) holds the latch hand-over, the duty error of each clock, the clock
-  slew and the first restorer's decision time, and predicts the transistors within 10 % at all
-  four corners, at three supplies at each corner (doc/fmax_supply.md, largest error 9.6 % at ff,
-  85 C, 1.62 V) and on the schematic (doc/model_schematic.md, at most 8.0 %).
-- The noise floor at ss_hot meets its limit by 0.55 dB on the extracted core. The split at ss_hot
-  is 92.9 fs for the amplifier and 73.9, 78.0 and 46.2 fs for the shared, pre-driver and driver
-  stages, 149.4 fs in all (doc/noise_split.md). On the schematic the same circuit gave
-  -151.30 dBc/Hz there at 2.16 mW (doc/noise.md).
-- With no input the macro draws 1.27 mA at tt and 4.9 mA at ff_hot, more than while dividing,
+  slew and the first restorer's decision time. Its restorer constant was refitted to 0.62 of an
+  input period on this core (doc/model.md), which is a fit and no longer the failing mechanism.
+  It predicts the transistors within 10 % at all four corners and at three supplies at each
+  corner (doc/fmax_supply.md, largest error 6.7 % at ff, 85 C, 1.62 and 1.8 V).
+
+### Power and noise
+
+- The power at 1.0 GHz and tt rose from 2.54 to 2.68 mW, because the clock generator's drivers
+  now supply stage 1 latches of twice the width. That leaves 0.12 mW under the
+  2.8 mW cap, which keeps room for the divide-by-8/9 blocks inside the specification's 3.0 mW.
+- The noise floor at ss_hot is -150.44 dBc/Hz, 0.14 dB inside the -150.3 dBc/Hz that the project
+  holds for the drawn amplifier's wiring, against -150.55 before. The split at ss_hot is
+  92.9 fs for the amplifier and 73.9, 78.0 and 51.9 fs for the shared, pre-driver and driver
+  stages, 151.2 fs in all. The driver's share rose from 46.2 fs, because stage 1 loads CK and CKB
+  more. No amplifier or clock generator width was added.
+- With no input the macro draws 1.27 mA at tt and 4.91 mA at ff_hot, more than while dividing,
   because the amplifier and the clock generator inverters ahead of the equaliser rest at their
-  trip points. Over 50 mismatch samples it is 1.23 to 1.64 mA at tt and 4.56 to 6.02 mA at
-  ff_hot, and DIV_OUT stays quiet in every sample (doc/mismatch.md, `make mismatch`).
-- The chain still divides at 5 MHz at ff_hot with 270 mV of hold margin (doc/low_frequency.md).
-  Lower frequencies were not simulated.
-- The sensitivity record (doc/sensitivity.md) shows 148 to 173 mVpp needed at 0.9 GHz and
-  ss_cold, against the 250 mVpp row. Its small-signal model follows the transistors only at
-  ss_cold and reads up to 81 % low at the other corners above 0.6 GHz, because the clock
-  generator's large-signal response falls with frequency.
+  trip points. Over 50 mismatch samples it is 1.22 to 1.52 mA at tt and 4.51 to 5.48 mA at
+  ff_hot, and DIV_OUT stays quiet in every sample (doc/mismatch.md).
 
 ### Records outside CI
 
-Each record is a make target whose table names the commit that its run started on.
+Each record is a make target. The table below names the commit that each run started on, and
+the sweep tables (fmax_supply, model_schematic, power, low_frequency, noise_split) also name it in
+their caption.
 
 | record | target | file | commit |
 |---|---|---|---|
-| crossings of the specification's ranges | `make crossings` | doc/crossings.md | f58fb47 |
-| 50-sample mismatch of sens, hold and idle | `make mismatch` | doc/mismatch.md | a69c9b1 |
-| model against the transistors at three supplies | `make fmax_supply` | doc/fmax_supply.md | 71c79c0 |
+| crossings of the specification's ranges | `make crossings` | doc/crossings.md | 07459fd |
+| 50-sample mismatch of sens, margin, hold and idle | `make mismatch` | doc/mismatch.md | 1472ded |
+| model against the transistors at three supplies | `make fmax_supply` | doc/fmax_supply.md | 8767c8d |
 | model on the core's schematic | `make model_schematic` | doc/model_schematic.md | 71c79c0 |
-| power against input frequency at tt | `make power` | doc/power.md | 71c79c0 |
+| power against input frequency at tt | `make power` | doc/power.md | 8767c8d |
 | lowest input frequency at ff_hot | `make low_frequency` | doc/low_frequency.md | f80b2d1 |
-| noise floor by stage | `make noise_split` | doc/noise_split.md | 9526f63 |
+| noise floor by stage | `make noise_split` | doc/noise_split.md | 8767c8d |
 | least input amplitude against frequency, with the model | `make sensitivity` | doc/sensitivity.md | ecef0f6 |
 
-The crossings ran on the circuits of commit f58fb47, and every specification row holds at every
-crossing, except power at ff with 1.98 V (4.5 and 6.8 mW), which the specification sets at tt
-alone, and the stretch noise floor. The mismatch records ran on commit a69c9b1, before the
-output select's d8 buffer and driver were skewed for duty (3c2851b), and were not run again after
-that change, which touches neither the core nor the divide ratio's measure at the 90 % rising
-edge. No circuit changed after 71c79c0. `make plots` draws the datasheet's plots from the tables
-in doc/records.
+The records on model_schematic, low_frequency and sensitivity ran on the core before stage 1 was
+widened and the input pairs became low Vt, and were not run again. The low-frequency run there
+divided at 5 MHz at ff_hot with 270 mV of hold margin, and the sensitivity run needed 148 to
+173 mVpp at 0.9 GHz and ss_cold against the 250 mVpp row. `make plots` draws the datasheet's
+plots from the tables in doc/records.
 
 ## Layout
 
@@ -133,9 +160,13 @@ The core (clock generator, three divide-by-2 stages, three restorers and the tap
 drawn by layout/core.py with klayout.db, in 44.85 x 34.17 um (1532 um2). The clock generator sits
 on the left and the stages side by side to its right, each with its master above its slave and
 its restorer below. Each latch is mirror-symmetric about its centre line, and each stage's clock
-pair runs vertically 3.6 um either side of it. The sign-off's DRC (KLayout's kit deck and Magic's
-full rules) finds nothing, LVS matches all 118 devices, and the extraction holds 262 fF of
-wiring. `make layout-png` draws doc/coqdiv8_core_layout.png from the GDS.
+pair runs vertically 3.6 um either side of it. Stage 1's latches have four fingers in the input
+pair, the clock switches and the PMOS pair, in the same column width as the two-finger latches of
+stages 2 and 3, and every latch and restorer input pair sits under its own lvtn implant. The
+sign-off's DRC (KLayout's kit deck and Magic's full rules) finds nothing, LVS matches all 118
+devices, and the extraction holds 270 fF. The space above stage 2's master and to the right of
+stage 3 is free for the divide-by-8/9 blocks. `make layout-png` draws
+doc/coqdiv8_core_layout.png from the GDS.
 
 ![core layout](doc/coqdiv8_core_layout.png)
 
@@ -143,14 +174,18 @@ wiring. `make layout-png` draws doc/coqdiv8_core_layout.png from the GDS.
 
 | fault | configuration | patch | caught by |
 |---|---|---|---|
-| slave_clock | signoff/coqdiv8.toml | the slave latch of every stage clocked by the master's phase, in schematic and layout | divide_1g0 (the chain divides by about 1.9) |
-| restore_pair | signoff/coqdiv8.toml | the input pair of every restorer drawn at 0.42 um instead of 1 um, in schematic and layout | divide_1g0 (no output edges at ss_cold) |
-| short_window | signoff/coqdiv8.toml | the counter's window one REF_CLK period short | logic_bench (234 failed checks) |
-| ckb_feed_via | signoff/coqdiv8_core.toml | the via from the clock generator's ckb output to its feed track left out | core_divide_1g0 (no fifth DIV_OUT edge) |
+| slave_clock | signoff/coqdiv8.toml | the slave latch of every stage clocked by the master's phase, in schematic and layout | divide_1g0 |
+| clock_driver | signoff/coqdiv8.toml | the PMOS of both clock drivers drawn with one 2.1 um finger instead of ten, in schematic and layout | divide_1g0 (no output edges at ss_cold and ss_hot) |
+| restore_pair | signoff/coqdiv8.toml | the input pair of every restorer drawn at 0.42 um instead of 1 um, in schematic and layout | not caught, a listed miss in signoff/pending |
+| short_window | signoff/coqdiv8.toml | the counter's window one REF_CLK period short | logic_bench |
+| ckb_feed_via | signoff/coqdiv8_core.toml | the via from the clock generator's ckb output to its feed track left out | core_divide_1g0 |
 
-restore_pair moves the model's restorer time and prediction with the transistors: run once by
-hand on a faulted copy, t_r rose from 294 to 393 ps at tt and the model's fmax fell from 1.93 to
-1.45 GHz against 1.96 to 1.50 GHz on the transistors (doc/model.md).
+clock_driver moves the clock slew and duty error that the model reads. Run once by hand on a
+faulted copy at tt, the model bench read a slew of 98 ps against 36 ps and a high-time error of
+CK of -55 ps against -0.7 ps, and the transistors' fmax fell from 2.64 to 1.50 GHz. restore_pair
+moved the model's restorer time with the transistors on the core before the low-Vt pairs, and
+still moves it (397 to 502 ps at ss_cold in a what-if run of the extracted core), but with the
+low-Vt pair the chain divides at 1.0 and 1.2 GHz at every corner under it, so no row fails.
 
 ## Commands
 

@@ -31,38 +31,39 @@ blocks. No figure is measured on silicon.
 |---|---|
 | supply | 1.62 to 1.98 V |
 | temperature | -40 to 85 C |
-| input frequency, 600 mVpp | 5 MHz (lowest simulated) to 1.0 GHz at every corner, 1.6 GHz at tt |
+| input frequency, 600 mVpp | 5 MHz (lowest simulated) to 1.2 GHz at every corner, 1.6 GHz at tt |
 | input amplitude at 0.9 GHz | 250 mVpp or more at the 50 ohm source |
 | DIV_OUT load | one flip-flop clock pin (1.8 fF) and 10 fF of wire |
 
 ## Results at the sign-off corners
 
-From CI run `bash .ci/run` on a clean clone of commit ecef0f6 (CI=true, empty HOME), which ended
-SIGNOFF PASS for signoff/coqdiv8.toml (26 of 26 specification items, 3 planted faults caught) and
-for signoff/coqdiv8_core.toml. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
-passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives high).
+From `signoff sim` runs of every bench on the circuits of commit 8767c8d, which the clean-clone
+CI run named in the README repeated with the same figures. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives high).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | simulated |
 |---|---|---|---|---|---|---|
-| divide ratio at 1.0 GHz, 600 mVpp | 7.99 to 8.01 | 8.0008 | 8.0013 | 8.0002 | 8.0005 | extracted core |
-| divide ratio at 0.9 GHz, 250 mVpp | 7.99 to 8.01 | 8.0006 | 8.0002 | 8.0004 | 8.0006 | extracted core |
+| divide ratio at 1.0 GHz, 600 mVpp | 7.99 to 8.01 | 8.0006 | 8.0007 | 8.0003 | 8.0005 | extracted core |
+| divide ratio at 1.2 GHz, 600 mVpp | 7.99 to 8.01 | 8.0004 | 8.0008 | 8.0002 | 8.0003 | extracted core |
+| divide ratio at 1.2 GHz over 10 mismatch samples | 7.99 to 8.01 | | 8.0005 to 8.0012 | 8.0002 to 8.0002 | | extracted core |
+| divide ratio at 0.9 GHz, 250 mVpp | 7.99 to 8.01 | 8.0007 | 8.0006 | 8.0005 | 8.0002 | extracted core |
 | divide ratio at 200 MHz, dynamic hold | 7.99 to 8.01 | 8.0003 | 8.0001 | 8.0003 | 8.0002 | extracted core |
-| hold margin of stage 3 at 200 MHz | | 670 mV | 867 mV | 622 mV | 488 mV | extracted core |
-| divide ratio at 1.6 GHz (stretch) | 7.99 to 8.01 | 8.0004 | | | | extracted core |
-| highest input frequency, transistors | | 1.96 GHz | 1.20 GHz | 1.23 GHz | 2.78 GHz | extracted core |
-| highest input frequency, model | | 1.93 GHz | 1.13 GHz | 1.25 GHz | 2.82 GHz | model |
-| model error | 10 % | 1.2 % | 5.9 % | 1.3 % | 1.3 % | model against extracted core |
-| DIV_OUT duty at 0.9 GHz | 45 to 55 % | 49.7 % | 50.9 % | 49.3 % | 49.3 % | extracted core |
-| duty over 10 mismatch samples | 45 to 55 % | 49.2 to 49.9 % | 49.9 to 51.3 % | | 49.0 to 49.4 % | extracted core |
-| power at 1.0 GHz, TEST low | 3.0 mW at tt | 2.54 mW | 1.43 mW | 1.70 mW | 6.70 mW | extracted core |
-| noise floor at 1 GHz, estimate from .noise | -150 dBc/Hz | -154.8 | -153.1 | -150.6 | | extracted clock loads |
-| noise floor, stretch | -155 dBc/Hz | -154.8 | -153.1 | -150.6 | | missed, stretch only |
+| hold margin of stage 3 at 200 MHz | 250 mV at ff_hot | 668 mV | 866 mV | 620 mV | 489 mV | extracted core |
+| divide ratio at 1.6 GHz (stretch) | 7.99 to 8.01 | 8.0005 | | | | extracted core |
+| highest input frequency, transistors | | 2.64 GHz | 1.63 GHz | 1.66 GHz | 3.71 GHz | extracted core |
+| highest input frequency, model | | 2.67 GHz | 1.57 GHz | 1.72 GHz | 3.85 GHz | model |
+| model error | 10 % | 1.3 % | 3.6 % | 3.9 % | 3.9 % | model against extracted core |
+| DIV_OUT duty at 0.9 GHz | 45 to 55 % | 49.7 % | 50.9 % | 49.2 % | 49.3 % | extracted core |
+| duty over 10 mismatch samples | 45 to 55 % | 49.38 to 49.99 % | 50.22 to 51.57 % | | 49.14 to 49.51 % | extracted core |
+| power at 1.0 GHz, TEST low | 3.0 mW at tt | 2.68 mW | 1.54 mW | 1.82 mW | 6.87 mW | extracted core |
+| noise floor at 1 GHz, estimate from .noise | -150 dBc/Hz | -154.7 | -152.9 | -150.4 | | extracted clock loads |
+| noise floor, stretch | -155 dBc/Hz | -154.7 | -152.9 | -150.4 | | missed, stretch only |
 | amplifier high-pass corner | 20 MHz | 9.8 MHz | 14.1 MHz | 10.1 MHz | 5.1 MHz | schematic amplifier |
 | amplifier gain at 0.9 GHz | 4 at ss_cold | 9.84 | 4.09 | 11.42 | 6.86 | schematic amplifier, extracted core as load |
 | amplifier loop phase margin | 45 deg | 95.2 deg | 91.0 deg | 93.5 deg | 97.9 deg | schematic amplifier |
 | amplifier bias settling after the supply ramp | 1000 ns | 92 ns | 50 ns | 122 ns | 172 ns | schematic amplifier |
 | divides within 1 us of a supply ramp, no initial state | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | extracted core |
-| DIV_OUT with SEL 01, 10, 11 at 1.0 GHz | 2, 4 and 8 | 2.0002, 4.0003, 8.0003 | 2.0003, 4.0003, 8.0003 | 2.0001, 4.0001, 8.0001 | 2.0001, 4.0001, 8.0002 | extracted core |
+| DIV_OUT with SEL 01, 10, 11 at 1.0 GHz | 2, 4 and 8 | 2.0002, 4.0004, 8.0005 | 2.0002, 4.0004, 8.0007 | 2.0001, 4.0001, 8.0002 | 2.0001, 4.0001, 8.0003 | extracted core |
 | idle current, no input | 1.65 mA at tt | 1.27 mA | 0.051 mA | 0.58 mA | 4.91 mA | extracted core |
 | DIV_OUT crossings with no input | 0 | 0 | 0 | 0 | 0 | extracted core |
 | test-mode count at 0.9 GHz, counter co-simulated | 17 to 19 | 18 | | | | extracted core |
@@ -74,24 +75,26 @@ and the other corners are printed for information.
 
 ![fmax against supply](fmax.png)
 
-The extracted core divides up to 1.18 GHz at ss_cold and 1.22 GHz at ss_hot, so the 1.0 GHz row
-has 18 % of margin at the slowest corner. The limit is the first restorer, which must commit to
-each new state of stage 1 within about 0.57 of an input period (doc/model.md). The model predicts
-the transistors within 10 % at every sign-off corner and at every supply from 1.62 to 1.98 V at
-each corner's process and temperature (`make fmax_supply`, doc/fmax_supply.md, run on commit
-71c79c0). Its largest miss there is 9.6 % at ff, 85 C and 1.62 V, a crossing outside the sign-off
-corners. On the schematic of the core, the same bench gives 2.3 to 4.3 GHz and errors of 8 % or
-less (`make model_schematic`, doc/model_schematic.md).
+The extracted chain divides up to 1.63 GHz at ss_cold and 1.66 GHz at ss_hot, so the 1.0 GHz row
+has 63 % of margin at the slowest corner, and it divides at 1.2 GHz in every mismatch sample at
+both slow corners (`make mismatch`, doc/mismatch.md). Above fmax stage 1 divides by 3. The model
+reads the limit from the first restorer's decision time, which tracks stage 1, with a constant
+fitted on this core (doc/model.md). It predicts the transistors within 10 % at every sign-off
+corner and at every supply from 1.62 to 1.98 V at each corner's process and temperature
+(`make fmax_supply`, doc/fmax_supply.md, run on commit 8767c8d). Its largest miss there is 6.7 %
+at ff, 85 C and 1.62 and 1.8 V, crossings outside the sign-off corners.
 
 ## Sensitivity
 
 ![least input amplitude against frequency](sensitivity.png)
 
 The least amplitude at RF_IN that divides by 8 rises with frequency at every corner
-(`make sensitivity`, doc/sensitivity.md). At 0.9 GHz it is 30 to 36 mVpp at tt and 148 to
+(`make sensitivity`, doc/sensitivity.md, run on commit ecef0f6, on the core before stage 1 was
+widened and its input pairs became low Vt, and not run again). At 0.9 GHz it is 30 to 36 mVpp at tt and 148 to
 173 mVpp at ss_cold, against the 250 mVpp of the specification. At ss_cold the chain stops
-dividing at 1.5 GHz even at 1600 mVpp, and at 1.2 GHz it needs 617 to 723 mVpp, which agrees with
-the highest input frequency of 1.18 to 1.21 GHz found there at 600 mVpp.
+dividing at 1.5 GHz even at 1600 mVpp, and at 1.2 GHz it needed 617 to 723 mVpp, which agreed with
+the highest input frequency of 1.18 to 1.21 GHz found there at 600 mVpp on that core. The present
+core divides at 1.2 GHz with 600 mVpp, so those high-frequency points no longer hold.
 
 The model beside the points is the small-signal gain from the source to the amplifier output,
 scaled to the transistor point at 0.3 GHz. It follows the transistors within 20 % at ss_cold from
@@ -105,22 +108,24 @@ corners from 0.6 GHz up.
 
 ![power against input frequency](power.png)
 
-At tt the supply power rises from 1.19 mW at 0.2 GHz to 2.54 mW at 1.0 GHz and 3.87 mW at 1.8 GHz
-(`make power`, doc/power.md, run on commit 71c79c0). The amplifier is class A, and the clock
+At tt the supply power rises from 1.21 mW at 0.2 GHz to 2.68 mW at 1.0 GHz and 4.12 mW at 1.8 GHz
+(`make power`, doc/power.md, run on commit 8767c8d). The amplifier is class A, and the clock
 generator's last inverters supply the latches' regeneration current, so the power is nearly
-linear in frequency, about 1.7 mW per GHz above a static part of about 0.85 mW.
+linear in frequency, about 1.8 mW per GHz above a static part of about 0.85 mW.
 
 With no input the amplifier and the clock generator inverters ahead of the phase equaliser rest
 at their trip points, and the macro draws more than while dividing: 1.27 mA at tt and 4.91 mA at
-ff_hot in the CI run above, 1.23 to 1.64 mA at tt and 4.56 to 6.02 mA at ff_hot over 50 mismatch
-samples (doc/mismatch.md). DIV_OUT stays quiet with no input in every sample.
+ff_hot in the runs above, 1.22 to 1.52 mA at tt and 4.51 to 5.48 mA at ff_hot over 50 mismatch samples (doc/mismatch.md). DIV_OUT stays
+quiet with no input in every sample.
 
 ## Lowest input frequency
 
 The latches hold their state dynamically, so the held-high node droops while a stage waits for
 its next clock edge, and ff_hot is the corner where that droop is fastest. The chain still
-divides at 5 MHz at ff_hot, the lowest frequency simulated, with 270 mV of hold margin on
-stage 3 (`make low_frequency`, doc/low_frequency.md, run on commit f80b2d1). The margin falls by
+divided at 5 MHz at ff_hot, the lowest frequency simulated, with 270 mV of hold margin on
+stage 3 (`make low_frequency`, doc/low_frequency.md, run on commit f80b2d1, before stage 1 was
+widened and the input pairs became low Vt, and not run again). Stage 3's hold margin at 200 MHz
+and ff_hot is 489 mV on the present core, as it was then. The margin falls by
 about 40 mV for each halving of the input frequency, from 471 mV at 150 MHz. Below 5 MHz the
 amplifier's high-pass corner (5.1 MHz at ff_hot) also cuts the amplitude at the clock generator.
 Lower frequencies were not simulated, because the 5 MHz run alone took 27 minutes.
@@ -131,9 +136,10 @@ Lower frequencies were not simulated, because the 5 MHz run alone took 27 minute
 
 The additive phase-noise floor is an estimate from .noise of each stage at its switching point,
 divided by that node's slew from a 1 GHz transient, because ngspice has no periodic noise
-analysis. It is -154.8, -153.1 and -150.6 dBc/Hz at tt, ss_cold and ss_hot (`make noise_split`,
-doc/noise_split.md), against the specification's -150 dBc/Hz. The amplifier contributes the
-largest share at every corner (62 to 93 fs of 91 to 149 fs). The -155 dBc/Hz stretch floor is
+analysis. It is -154.7, -152.9 and -150.4 dBc/Hz at tt, ss_cold and ss_hot (`make noise_split`,
+doc/noise_split.md, run on commit 8767c8d), against the specification's -150 dBc/Hz and the
+-150.3 dBc/Hz that the project holds at ss_hot. The amplifier contributes the largest share at
+every corner (62 to 93 fs of 92 to 151 fs). The -155 dBc/Hz stretch floor is
 missed at every corner. doc/noise.md has the sizing steps.
 
 ## Output select
@@ -157,7 +163,7 @@ the CNT_CLK domain, and after the window closes registers COUNT and sets PASS fo
 | count at 0.9 GHz with the transistor chain | 18 | selftest bench, tt |
 | routed counter on sky130hd | 0 routing violations, setup slack 1.64 ns, hold slack 0.16 ns | stock OpenROAD flow, slow and fast corners with a 5 % derate, REF_CLK 25 MHz and CNT_CLK 200 MHz |
 
-All from the CI run above. The counter is a separate standard-cell block. Its CNT_CLK input
+All from the runs above. The counter is a separate standard-cell block. Its CNT_CLK input
 takes the divide-by-8 output of the 1.6 GHz stretch input (200 MHz) with timing margin.
 
 ## Integration notes

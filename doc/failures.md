@@ -168,17 +168,20 @@ to the sign change of the restorer's cross-coupled pair) at every step.
   (twice stages 2 and 3). The core divided at 1.4 GHz and failed at 1.5 GHz at both slow
   corners, short of the 1.5 GHz aim, because the wider cell put 10.3 fF of wiring on q1 against
   8.7 fF. The model bench put the chain's fmax at 1.41 and 1.42 GHz at ss_cold and ss_hot (from
-  1.20 and 1.23 GHz), with t_r at 430 and 395 ps (from 505 and 456 ps). At 1.45 GHz stage 1 itself divided by 3, so the latch, not the restorer, now set the
-  limit, and what-if runs with a faster restorer (low-Vt input pair, 2 um) lowered t_r to 381 ps
-  at ss_cold without moving fmax. The master senses the slave's held level near |Vtp|, which
-  leaves a regular-Vt input pair little overdrive at ss_cold.
+  1.20 and 1.23 GHz), with t_r at 430 and 395 ps (from 505 and 456 ps), and the hold margin of
+  stage 3 at 200 MHz and ff_hot was 488 mV. At 1.45 GHz stage 1 itself divided by 3, so the
+  latch, not the restorer, now set the limit, and what-if runs with a faster restorer (low-Vt
+  input pair, 2 um) lowered t_r to 381 ps at ss_cold without moving fmax. The master senses the
+  slave's held level near |Vtp|, which leaves a regular-Vt input pair little overdrive at
+  ss_cold.
 - Second attempt: no vss strap between q1 and qb1 in stage 1's column. q1 to vss fell from 3.23
   to 2.32 fF but q1 to qb1 rose from 1.88 to 2.32 fF, which counts twice as the two switch in
-  opposite directions, so nothing was gained and the strap stayed.
+  opposite directions, so nothing was gained and the strap stayed. It was judged on the
+  extracted capacitance alone and not simulated.
 - Third attempt: every latch input pair and every restorer input pair low Vt, with the lvtn
   implant 0.415 um or more from the regular-Vt gates beside them. The core divides at 1.5 GHz at
-  ss_cold and 1.6 GHz at ss_hot, and the model bench puts the chain's fmax at 1.64 GHz at both
-  (t_r 394 and 359 ps). Past that, stage 1 divides by 3, so t_r, above the 380 ps first aimed
+  ss_cold and 1.6 GHz at ss_hot, and the model bench puts the chain's fmax at 1.63 to 1.66 GHz
+  at both (t_r 394 and 359 ps). Past that, stage 1 divides by 3, so t_r, above the 380 ps first aimed
   at, no longer sets the limit. The hold margin of stage 3 at 200 MHz and ff_hot is 489 mV, as
   before the change, and the power at 1.0 GHz and tt rose from 2.54 to 2.68 mW.
 - The low-Vt restorer pair has so much margin that the planted fault restore_pair (its input
