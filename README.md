@@ -84,11 +84,11 @@ neither the amplifier nor the clock generator that loads it changed. The stretch
 is set at tt, and the other corners were run by hand.
 
 The clean-clone CI run (`bash .ci/run` with CI=true, an empty HOME and ../shared beside it) on
-commit 07459fd ended with exit 0 in 26 minutes of wall time on 8 cores, while the 50-sample
-mismatch record ran beside it on all of them. It printed 195 passed for the tests of the
-measurement code, SIGNOFF OPEN for signoff/coqdiv8.toml (lock, 31 of 31 specification and
-project items, 3 of 4 planted faults, the fourth a listed miss) and SIGNOFF PASS for
-signoff/coqdiv8_core.toml, and gave the row figures above.
+commit 57bb781 ended with exit 0 in 11.1 minutes of wall time on 8 cores. It printed 195 passed
+for the tests of the measurement code, SIGNOFF OPEN for signoff/coqdiv8.toml (lock, 31 of 31
+specification and project items, 3 of 4 planted faults, the fourth a listed miss) and SIGNOFF
+PASS for signoff/coqdiv8_core.toml, and gave the row figures above. An earlier clean-clone run
+on 07459fd gave the same figures. Later commits change only README.md and doc/.
 
 signoff/pending lists three items. The planted fault restore_pair is no longer caught (below).
 Design review R25 and R26 belong to the power-down mode and the drawn amplifier, which are not
@@ -147,6 +147,14 @@ their caption.
 | lowest input frequency at ff_hot | `make low_frequency` | doc/low_frequency.md | f80b2d1 |
 | noise floor by stage | `make noise_split` | doc/noise_split.md | 8767c8d |
 | least input amplitude against frequency, with the model | `make sensitivity` | doc/sensitivity.md | ecef0f6 |
+
+The crossings ran on the circuits of commit 07459fd. Every specification row holds at every
+crossing where it was measured, except power at ff with 1.98 V (4.71 and 6.93 mW), which the
+specification sets at tt alone, and the stretch noise floor. The noise bench at ff, -40 C and
+1.98 V needs gmin stepping at the points of its DC sweeps on this extraction and ran past
+signoff's 30-minute time-out, so the noise rows were not measured at that crossing; the other six
+crossings give -151.96 to -155.07 dBc/Hz. A rerun with three times the patience was still in its
+fifth sweep after 80 minutes when this session ended, so that crossing stays unmeasured.
 
 The records on model_schematic, low_frequency and sensitivity ran on the core before stage 1 was
 widened and the input pairs became low Vt, and were not run again. The low-frequency run there

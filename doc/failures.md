@@ -187,3 +187,10 @@ to the sign change of the restorer's cross-coupled pair) at every step.
 - The low-Vt restorer pair has so much margin that the planted fault restore_pair (its input
   pair at 0.42 um) no longer stops the chain at 1.0 or 1.2 GHz. It stays in as a listed miss
   (signoff/pending).
+
+## Crossing noise run past its time-out (ff, -40 C, 1.98 V)
+On the core with low-Vt input pairs, the noise testbench at this crossing needed gmin stepping at
+nearly every point of its six DC sweeps and ran past signoff's 30-minute time-out, where the
+earlier core took about 17 minutes. records/coqdiv8_crossings.toml now triples the time-out, but
+the rerun was still in its fifth sweep after 80 minutes and was stopped, so the noise rows at that
+crossing are not measured (doc/crossings.md). The cause in the sweeps was not found.
