@@ -12,5 +12,3 @@ vrf rf_source 0 sin(0 {vpk} {fin})
 .param tmax='min(20p, 0.02/fin)'
 .tran {tmax} {tstop} 0 {tmax}
 .save v(div_out) i(vsupply)
-
-.include $ROOT/bench/ratio.inc

@@ -1,13 +1,16 @@
 coqdiv8 output duty cycle, 0.9 GHz at 600 mVpp
 .param fin=0.9g vpk=0.3
-* Four output periods to settle and five for the crossings.
-.param periods=11
+* The latches start from their .ic state and the amplifier from its operating
+* point, so the duty of the first whole output period already equals that of
+* the later ones within the scatter of the time step. One period settles, five
+* hold the crossings and one is spare.
+.param periods=7
 .include $ROOT/bench/chain.inc
 
 * DUTY AT HALF SUPPLY OVER FOUR PERIODS
 * Crossings are counted from a fixed settling time, so the first fall may come before the first rise.
 * In that case the falls of the four high times are f2 to f5.
-.param tsettle='4*8/fin'
+.param tsettle='8/fin'
 .meas tran r1 when v(div_out)='vdd/2' rise=1 td=tsettle
 .meas tran r2 when v(div_out)='vdd/2' rise=2 td=tsettle
 .meas tran r3 when v(div_out)='vdd/2' rise=3 td=tsettle
@@ -20,4 +23,5 @@ coqdiv8 output duty cycle, 0.9 GHz at 600 mVpp
 .meas tran f5 when v(div_out)='vdd/2' fall=5 td=tsettle
 .meas tran high_time param='f1+f2+f3+f4-r1-r2-r3-r4+(f1 > r1 ? 0 : f5-f1)'
 .meas tran duty_pct param='100*high_time/(r5-r1)'
+.meas tran ratio param='(r5-r1)/4*fin'
 .end

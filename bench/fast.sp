@@ -3,4 +3,5 @@ coqdiv8 stretch speed, 1.6 GHz at 600 mVpp
 * Four output periods to settle, four to measure, and slack for the first edge.
 .param periods=10
 .include $ROOT/bench/chain.inc
+.include $ROOT/bench/ratio.inc
 .end

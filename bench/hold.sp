@@ -3,6 +3,7 @@ coqdiv8 dynamic hold, 200 MHz at 600 mVpp
 * Four output periods to settle, four to measure, and slack for the first edge.
 .param periods=10
 .include $ROOT/bench/chain.inc
+.include $ROOT/bench/ratio.inc
 .save v(xdut.xcore.ck4b) v(xdut.xcore.q3) v(xdut.xcore.qb3)
 
 * HOLD MARGIN OF THE STAGE-3 SLAVE

@@ -97,42 +97,106 @@ let path_ckb = v(xcore.ckb)
 wrdata noise_tran.txt path_amp path_n1 path_n2 path_ck path_ckb
 
 * SWITCHING POINTS OF THE HELD STAGES
-* Each input is swept to find the level that puts the stage output at the
+* Each input is searched for the level that puts the stage output at the
 * crossing voltage of that node, which is the trip point of the stage it
 * drives, or the CK/CKB crossing for the output pair.
-* A coarse sweep finds the level and a fine one around it resolves it. Every
-* point solves the whole deck, extracted cores included, and often needs gmin
-* stepping, so one fine sweep over the full range would take many minutes.
+* The latches and restorers that load the held stages are symmetric, so at DC
+* they sit at their balanced point. A DC sweep drags that point through the
+* clock level at which the cross-coupled loop starts to regenerate, where the
+* Jacobian is singular, and every sweep point needed gmin stepping. Each step
+* here is an operating point solved afresh instead, as the .noise runs are.
+* The held stages are separate circuits, so one operating point serves the
+* three searches.
 alter vcross dc = tran1.cross_v
-dc vholdshared 0.3 1.4 10m
-let shared_error = v(xsharedset.xclkgen.n1) - op1.trip_pre_v
-meas dc near_shared_v when shared_error=0 cross=1
-let low = near_shared_v - 15m
-let high = near_shared_v + 15m
-dc vholdshared $&low $&high 0.25m
-let shared_error = v(xsharedset.xclkgen.n1) - op1.trip_pre_v
-meas dc hold_shared_v when shared_error=0 cross=1
-alter vholdshared dc = hold_shared_v
+setplot const
+let shared_target = op1.trip_pre_v
+let pre_target = op1.trip_drive_v
+let drive_target = tran1.cross_v
 
-dc vholdpre 0.3 1.4 10m
-let pre_error = v(pre_n2) - op1.trip_drive_v
-meas dc near_pre_v when pre_error=0 cross=1
-let low = near_pre_v - 15m
-let high = near_pre_v + 15m
-dc vholdpre $&low $&high 0.25m
-let pre_error = v(pre_n2) - op1.trip_drive_v
-meas dc hold_pre_v when pre_error=0 cross=1
-alter vholdpre dc = hold_pre_v
+* Search bracket
+let shared_low = 0.3
+let shared_high = 1.4
+let pre_low = 0.3
+let pre_high = 1.4
+let drive_low = 0.3
+let drive_high = 1.4
+let shared_low_error = 0
+let shared_high_error = 0
+let pre_low_error = 0
+let pre_high_error = 0
+let drive_low_error = 0
+let drive_high_error = 0
+alter vholdshared dc = $&shared_low
+alter vholdpre dc = $&pre_low
+alter vholddrive dc = $&drive_low
+op
+let shared_low_error = v(xsharedset.xclkgen.n1) - shared_target
+let pre_low_error = v(pre_n2) - pre_target
+let drive_low_error = v(drv_ck) - drive_target
+destroy
+setplot const
+alter vholdshared dc = $&shared_high
+alter vholdpre dc = $&pre_high
+alter vholddrive dc = $&drive_high
+op
+let shared_high_error = v(xsharedset.xclkgen.n1) - shared_target
+let pre_high_error = v(pre_n2) - pre_target
+let drive_high_error = v(drv_ck) - drive_target
+destroy
+setplot const
+* The control language reads > and < as redirections, so the comparisons are words.
+let bracket_ok = (shared_low_error gt 0) and (shared_high_error lt 0)
+let bracket_ok = bracket_ok and (pre_low_error gt 0) and (pre_high_error lt 0)
+let bracket_ok = bracket_ok and (drive_low_error gt 0) and (drive_high_error lt 0)
+if bracket_ok = 0
+  echo error: a held stage does not reach its crossing voltage between 0.3 and 1.4 V
+  quit 1
+end
 
-dc vholddrive 0.3 1.4 10m
-let drive_error = v(drv_ck) - tran1.cross_v
-meas dc near_drive_v when drive_error=0 cross=1
-let low = near_drive_v - 15m
-let high = near_drive_v + 15m
-dc vholddrive $&low $&high 0.25m
-let drive_error = v(drv_ck) - tran1.cross_v
-meas dc hold_drive_v when drive_error=0 cross=1
-alter vholddrive dc = hold_drive_v
+* Bisection
+* Eleven halvings leave a bracket of 0.54 mV, and a straight line between its
+* ends then resolves the level to well under a millivolt at the output.
+repeat 11
+  let shared_mid = (shared_low + shared_high)/2
+  let pre_mid = (pre_low + pre_high)/2
+  let drive_mid = (drive_low + drive_high)/2
+  alter vholdshared dc = $&shared_mid
+  alter vholdpre dc = $&pre_mid
+  alter vholddrive dc = $&drive_mid
+  op
+  let shared_error = v(xsharedset.xclkgen.n1) - shared_target
+  let pre_error = v(pre_n2) - pre_target
+  let drive_error = v(drv_ck) - drive_target
+  if shared_error gt 0
+    let shared_low = shared_mid
+    let shared_low_error = shared_error
+  else
+    let shared_high = shared_mid
+    let shared_high_error = shared_error
+  end
+  if pre_error gt 0
+    let pre_low = pre_mid
+    let pre_low_error = pre_error
+  else
+    let pre_high = pre_mid
+    let pre_high_error = pre_error
+  end
+  if drive_error gt 0
+    let drive_low = drive_mid
+    let drive_low_error = drive_error
+  else
+    let drive_high = drive_mid
+    let drive_high_error = drive_error
+  end
+  destroy
+  setplot const
+end
+let hold_shared_v = shared_low + (shared_high - shared_low)*shared_low_error/(shared_low_error - shared_high_error)
+let hold_pre_v = pre_low + (pre_high - pre_low)*pre_low_error/(pre_low_error - pre_high_error)
+let hold_drive_v = drive_low + (drive_high - drive_low)*drive_low_error/(drive_low_error - drive_high_error)
+alter vholdshared dc = $&hold_shared_v
+alter vholdpre dc = $&hold_pre_v
+alter vholddrive dc = $&hold_drive_v
 
 * OPERATING POINTS OF THE MEASURED NODES
 op

@@ -29,12 +29,16 @@ inoise2 0 xdut.xcore.q2 trrandom(2 50p 0 {inoise_rms} 0)
 inoise3 0 xdut.xcore.q3 trrandom(2 50p 0 {inoise_rms} 0)
 
 * RUN LENGTH
-* Four output periods after 1 us and one more for the last crossing.
-.tran 20p 1.05u 0 20p
+* At every corner DIV_OUT first rises 100 to 145 ns into the ramp, and every
+* output period is 8 input periods within 0.01 from 170 ns on. The ratio is
+* taken over four output periods after 400 ns, more than twice that, and so
+* shows division well within the 1 us allowed. One more period holds the last
+* crossing.
+.tran 20p 0.44u 0 20p
 .save v(div_out)
 
-* DIVIDE RATIO FROM 90 % RISING CROSSINGS AFTER 1 US
-.meas tran t_first when v(div_out)='0.9*vdd' rise=1 td=1u
-.meas tran t_last when v(div_out)='0.9*vdd' rise=5 td=1u
+* DIVIDE RATIO FROM 90 % RISING CROSSINGS AFTER 400 NS
+.meas tran t_first when v(div_out)='0.9*vdd' rise=1 td=0.4u
+.meas tran t_last when v(div_out)='0.9*vdd' rise=5 td=0.4u
 .meas tran ratio param='(t_last-t_first)/4*fin'
 .end
