@@ -34,11 +34,11 @@ xtrippre trip_pre trip_pre vdd 0 coqdiv8_clkgen_pre
 xtripdrive trip_drive trip_drive vdd 0 coqdiv8_clkgen_drive
 
 * SHARED STAGE HELD, WHOLE CORE AS LOAD
-vholdshared hold_shared 0 dc 0.9 ac 1
+vholdshared hold_shared 0 dc 0.3 ac 1  ; parked until its search
 xsharedset hold_shared shared_d2 shared_d4 shared_d8 vdd 0 coqdiv8_core
 
 * PRE-DRIVER HELD
-vholdpre hold_pre 0 dc 0.9 ac 1
+vholdpre hold_pre 0 dc 0.3 ac 1  ; parked until its search
 xpreset hold_pre pre_n2 vdd 0 coqdiv8_clkgen_pre
 xpassset hold_pre pre_n2b vdd 0 coqdiv8_clkgen_pass
 xpredriveck pre_n2 pre_ck vdd 0 coqdiv8_clkgen_drive
@@ -56,7 +56,7 @@ cpreckb pre_ckb 0 {wire_ckb}
 * The equaliser gates are held at the CK/CKB crossing voltage instead of
 * being cross-coupled, because the coupled pair can latch CK and CKB to the
 * rails at DC and the noise would then read near kT/C.
-vholddrive hold_drive 0 dc 0.9 ac 1
+vholddrive hold_drive 0 dc 0.3 ac 1  ; parked until its search
 vcross cross 0 dc 0.9
 xdrvck hold_drive drv_ck vdd 0 coqdiv8_clkgen_drive
 xdrvckb hold_drive drv_ckb vdd 0 coqdiv8_clkgen_drive
@@ -100,125 +100,114 @@ wrdata noise_tran.txt path_amp path_n1 path_n2 path_ck path_ckb
 * Each input is searched for the level that puts the stage output at the
 * crossing voltage of that node, which is the trip point of the stage it
 * drives, or the CK/CKB crossing for the output pair.
-* The latches and restorers that load the held stages are symmetric, so at DC
-* they sit at their balanced point. A DC sweep drags that point through the
-* clock level at which the cross-coupled loop starts to regenerate, where the
-* Jacobian is singular, and every sweep point needed gmin stepping. Each step
-* here is an operating point solved afresh instead, as the .noise runs are.
-* The held stages are separate circuits, so one operating point serves the
-* three searches.
+* Every step is an operating point solved afresh, as the .noise runs are. A DC
+* sweep solved each point from the one before, and with the whole core of the
+* transient path in the deck every point then fell back to gmin stepping.
+* A held stage near its switching point leaves its latch loads balanced with
+* their clocks near mid-rail, which is slow to solve, and three such blocks in
+* one operating point failed gmin and source stepping at ff, -40 C, 1.98 V.
+* So only one held stage leaves its parking level at a time. Parked at 0.3 V,
+* a stage's output sits at a rail.
 alter vcross dc = tran1.cross_v
 setplot const
-let shared_target = op1.trip_pre_v
-let pre_target = op1.trip_drive_v
-let drive_target = tran1.cross_v
+let target_shared = op1.trip_pre_v
+let target_pre = op1.trip_drive_v
+let target_drive = tran1.cross_v
+let hold_shared = 0
+let hold_pre = 0
+let hold_drive = 0
+let low = 0
+let high = 0
+let low_error = 0
+let high_error = 0
+let error = 0
+let park = 0.3
 
-* Search bracket
-let shared_low = 0.3
-let shared_high = 1.4
-let pre_low = 0.3
-let pre_high = 1.4
-let drive_low = 0.3
-let drive_high = 1.4
-let shared_low_error = 0
-let shared_high_error = 0
-let pre_low_error = 0
-let pre_high_error = 0
-let drive_low_error = 0
-let drive_high_error = 0
-alter vholdshared dc = $&shared_low
-alter vholdpre dc = $&pre_low
-alter vholddrive dc = $&drive_low
-op
-let shared_low_error = v(xsharedset.xclkgen.n1) - shared_target
-let pre_low_error = v(pre_n2) - pre_target
-let drive_low_error = v(drv_ck) - drive_target
-destroy
-setplot const
-alter vholdshared dc = $&shared_high
-alter vholdpre dc = $&pre_high
-alter vholddrive dc = $&drive_high
-op
-let shared_high_error = v(xsharedset.xclkgen.n1) - shared_target
-let pre_high_error = v(pre_n2) - pre_target
-let drive_high_error = v(drv_ck) - drive_target
-destroy
-setplot const
-* The control language reads > and < as redirections, so the comparisons are words.
-let bracket_ok = (shared_low_error gt 0) and (shared_high_error lt 0)
-let bracket_ok = bracket_ok and (pre_low_error gt 0) and (pre_high_error lt 0)
-let bracket_ok = bracket_ok and (drive_low_error gt 0) and (drive_high_error lt 0)
-if bracket_ok = 0
-  echo error: a held stage does not reach its crossing voltage between 0.3 and 1.4 V
-  quit 1
-end
-
-* Bisection
-* Eleven halvings leave a bracket of 0.54 mV, and a straight line between its
-* ends then resolves the level to well under a millivolt at the output.
-repeat 11
-  let shared_mid = (shared_low + shared_high)/2
-  let pre_mid = (pre_low + pre_high)/2
-  let drive_mid = (drive_low + drive_high)/2
-  alter vholdshared dc = $&shared_mid
-  alter vholdpre dc = $&pre_mid
-  alter vholddrive dc = $&drive_mid
+* The control language reads > and < as redirections, so comparisons are words.
+* Eleven halvings of the 1.1 V bracket leave 0.54 mV, and a straight line
+* between its ends resolves the level to well under a millivolt at the output.
+foreach stage shared pre drive
+  let low = park
+  let high = 1.4
+  alter vhold$stage dc = $&high
   op
-  let shared_error = v(xsharedset.xclkgen.n1) - shared_target
-  let pre_error = v(pre_n2) - pre_target
-  let drive_error = v(drv_ck) - drive_target
-  if shared_error gt 0
-    let shared_low = shared_mid
-    let shared_low_error = shared_error
-  else
-    let shared_high = shared_mid
-    let shared_high_error = shared_error
-  end
-  if pre_error gt 0
-    let pre_low = pre_mid
-    let pre_low_error = pre_error
-  else
-    let pre_high = pre_mid
-    let pre_high_error = pre_error
-  end
-  if drive_error gt 0
-    let drive_low = drive_mid
-    let drive_low_error = drive_error
-  else
-    let drive_high = drive_mid
-    let drive_high_error = drive_error
-  end
+  let out_shared = v(xsharedset.xclkgen.n1)
+  let out_pre = v(pre_n2)
+  let out_drive = v(drv_ck)
+  let high_error = out_$stage - target_$stage
   destroy
   setplot const
+  alter vhold$stage dc = $&low
+  op
+  let out_shared = v(xsharedset.xclkgen.n1)
+  let out_pre = v(pre_n2)
+  let out_drive = v(drv_ck)
+  let low_error = out_$stage - target_$stage
+  destroy
+  setplot const
+  if (low_error le 0) or (high_error ge 0)
+    echo error: the held $stage stage does not reach its crossing voltage between 0.3 and 1.4 V
+    quit 1
+  end
+  repeat 11
+    let mid = (low + high)/2
+    alter vhold$stage dc = $&mid
+    op
+    let out_shared = v(xsharedset.xclkgen.n1)
+    let out_pre = v(pre_n2)
+    let out_drive = v(drv_ck)
+    let error = out_$stage - target_$stage
+    if error gt 0
+      let low = mid
+      let low_error = error
+    else
+      let high = mid
+      let high_error = error
+    end
+    destroy
+    setplot const
+  end
+  let hold_$stage = low + (high - low)*low_error/(low_error - high_error)
+  alter vhold$stage dc = $&park
 end
-let hold_shared_v = shared_low + (shared_high - shared_low)*shared_low_error/(shared_low_error - shared_high_error)
-let hold_pre_v = pre_low + (pre_high - pre_low)*pre_low_error/(pre_low_error - pre_high_error)
-let hold_drive_v = drive_low + (drive_high - drive_low)*drive_low_error/(drive_low_error - drive_high_error)
-alter vholdshared dc = $&hold_shared_v
-alter vholdpre dc = $&hold_pre_v
-alter vholddrive dc = $&hold_drive_v
-
-* OPERATING POINTS OF THE MEASURED NODES
-op
-let op_amp = v(amp)
-let op_n1 = v(xsharedset.xclkgen.n1)
-let op_n2 = v(pre_n2)
-let op_ck = v(drv_ck)
-print op1.trip_shared_v op1.trip_pre_v op1.trip_drive_v tran1.cross_v op_amp op_n1 op_n2 op_ck > noise_bias.txt
 
 * OUTPUT NOISE OF EACH STAGE, 10 MHZ TO 10 GHZ
+* Each held stage is at its switching point alone, with the others parked.
+let op_amp = 0
+let op_n1 = 0
+let op_n2 = 0
+let op_ck = 0
+op
+let op_amp = v(amp)
 noise v(amp) vrf dec 50 10meg 10g 1
 print onoise_total onoise_total_r.xamp.xbias.xrf.rbody > noise_rf.txt
 setplot previous
 wrdata noise_amp.txt onoise_spectrum
+
+alter vholdshared dc = $&hold_shared
+op
+let op_n1 = v(xsharedset.xclkgen.n1)
 noise v(xsharedset.xclkgen.n1) vholdshared dec 50 10meg 10g
 setplot previous
 wrdata noise_n1.txt onoise_spectrum
+alter vholdshared dc = $&park
+
+alter vholdpre dc = $&hold_pre
+op
+let op_n2 = v(pre_n2)
 noise v(pre_n2) vholdpre dec 50 10meg 10g
 setplot previous
 wrdata noise_n2.txt onoise_spectrum
+alter vholdpre dc = $&park
+
+alter vholddrive dc = $&hold_drive
+op
+let op_ck = v(drv_ck)
 noise v(drv_ck) vholddrive dec 50 10meg 10g
 setplot previous
 wrdata noise_ck.txt onoise_spectrum
+
+* OPERATING POINTS OF THE MEASURED NODES
+print op1.trip_shared_v op1.trip_pre_v op1.trip_drive_v tran1.cross_v const.op_amp const.op_n1 const.op_n2 const.op_ck > noise_bias.txt
 .endc
 .end

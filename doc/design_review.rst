@@ -8,8 +8,9 @@ added R8. The first cut's schematic was then run at the corners and crossings, a
 reading of the plan and circuits for the parts still to be built gave R9 to R18. Characterising
 the extracted core for the model gave R19. Runs of the signed-off design's extracted core at the
 slow corners, and a fresh reading of the plan for the divide-by-8/9 mode, the power-down and the
-whole macro, gave R20 to R26. The table keeps each finding with the test or run that now covers
-it.
+whole macro, gave R20 to R26. A clean-clone run of the speed-margin landing, sweeps of its
+extracted core and a reading of the noise testbench against the CI time gave R27 to R31. The
+table keeps each finding with the test or run that now covers it.
 
 .. list-table::
    :header-rows: 1
@@ -238,3 +239,56 @@ it.
      - The amplifier is to be drawn as two leaf cells, bias network and inverter.
      - Not built yet: the amplifier is not drawn. inamp_stability on the extracted amplifier
        will cover it.
+   * - R27
+     - The chain divides at 1.55 GHz and fails at 1.7 GHz at both slow corners, yet no row
+       looks above 1.2 GHz. The planted slip restore_pair (restorer input pair at 0.42 um)
+       costs about 11 % of the core's fmax at ss_cold and is caught by nothing, and its patch
+       still said that the chain stops dividing.
+     - serious
+     - Project row fmax_margin holds the dividing end of the model bench's bracket at 1.5 GHz
+       or more at every corner. restore_pair stays against divide_1g0 as a listed miss, a
+       second entry restore_pair_margin with the same patch names fmax_margin, and the patch
+       now says what the slip does.
+     - Row fmax_margin (bench model) at every corner. restore_pair_margin, run once by hand
+       on a faulted copy with ``signoff sim signoff/coqdiv8.toml model`` at the four corners:
+       the dividing end fell to 1.21 GHz at ss_cold and 1.20 GHz at ss_hot, so the row fails
+       there.
+   * - R28
+     - CI time. A clean-clone run took 24 min 22 s on 8 cores in the review, most of it in the
+       noise, startup and duty benches, and the divide-by-9, power-down and whole-macro rows
+       still to come would pass 30 minutes.
+     - serious
+     - The noise bench finds its switching points without DC sweeps, the startup bench takes
+       its ratio after 400 ns instead of 1 us, and the duty bench settles for one output
+       period instead of four. No row, corner or sample is dropped.
+     - The clean-clone wall times and bench times before and after, in the README.
+   * - R29
+     - The model's binding limit is the first restorer's, with its constant fitted on this
+       core, while the transistors fail by stage 1 dividing by 3 at ss_cold and 1.7 GHz. The
+       divide-by-9 limit cannot be built on it.
+     - medium
+     - A latch limit for stage 1's master overturning from the slave's output as it stands,
+       constants fitted at tt alone, and the failing stage printed beside the binding limit.
+     - Not built yet: it belongs to the model work on the mechanism that fails. The project
+       row model_mechanism will cover it.
+   * - R30
+     - The records model_schematic, low_frequency and sensitivity ran on the core before
+       stage 1 was widened and the input pairs became low Vt, and the noise rows at ff, -40 C,
+       1.98 V were unmeasured.
+     - minor
+     - Every record is run again on the whole extracted macro, each table naming its commit.
+     - Not built yet for the records, which wait for the whole macro. The noise rows at the
+       crossing ff, -40 C, 1.98 V are now measured (``make crossings``, doc/crossings.md).
+   * - R31
+     - The noise bench solved the whole deck at every point of six DC sweeps, and those
+       points needed gmin stepping, which took the largest share of CI time and left one
+       crossing past its time-out. The review named the bistable latch loads as the likely
+       cause.
+     - medium
+     - Each switching point is found by bisection over operating points solved afresh, one
+       operating point serving the three held stages. Scratch runs of the old sweeps traced
+       the gmin stepping to the transient path's whole core, which is static during the sweeps,
+       and not to the latch loads of the held stages (doc/failures.md).
+     - Rows noise_floor, noise_floor_hot and noise_bias_offset, whose figures at tt, ss_cold and
+       ss_hot are unchanged within 0.01 dB and 0.01 mV (README), and the crossing ff, -40 C,
+       1.98 V, now measured.

@@ -61,6 +61,12 @@ synchroniser releases it, and an unknown synchroniser output takes the clearing 
   so the noise bench does that in a control block.
 - `.ic` on a node that does not exist, followed by a `{vdd}` value, gives an `.ic` syntax error.
   The latch nodes are the core nets q1 to q3 and each stage's m and mb.
+- In the control language `>` and `<` redirect output, so a `let` that compared with them
+  failed with "ambiguous output redirect". The noise bench writes `gt` and `lt`.
+- Cut to seven output periods, the duty bench lost every run, because the ratio measure that
+  bench/chain.inc shared with it waits for the ninth rise. The benches that are judged on the
+  ratio now include bench/ratio.inc themselves, and the duty bench prints a ratio from its own
+  crossings.
 
 ## Noise floor missed at the slow process hot (ss_hot)
 At ss, 1.62 V and 85 C the first cut gave -147.76 dBc/Hz against the specification's -150, with
@@ -124,6 +130,22 @@ With the extracted cores in the deck, each point of the three DC sweeps that fin
 levels needed gmin stepping, and one run took over 14 minutes, or timed out at 30 minutes at ff,
 -40 C. A 10 mV sweep now finds each level and a 0.25 mV sweep over 30 mV around it resolves it,
 and a run takes about 4 minutes.
+On the core with low-Vt pairs the pre-driver and driver sweeps again needed gmin stepping at
+every point, and the bench cost 6 to 7 minutes a corner in CI. Scratch runs of the same deck
+under the sign-off's start-up file, with only the sweeps kept, found where it comes from:
+
+- Without the stage-1 latch and restorer loads of the held stages, the driver sweep still
+  needed gmin stepping at 111 of 111 points.
+- Without the transient path's whole core, which nothing in the sweeps changes, it needed none.
+  The held stages with their latch loads and no whole core needed it at 0 and 5 of 111 points.
+- Raising the sweep's iteration limit (itl2 = 200) changed nothing, and a fresh operating point
+  of the same deck needs gmin stepping once at most.
+
+So each sweep point failed to converge from the previous one in the whole core, whose amplifier
+rests at its trip point and whose clock generator, latches and restorers rest near mid-rail.
+The bench now searches each held input by bisection over fresh operating points, with one
+operating point serving the three held stages, 13 in all. The noise figures are unchanged and
+a run takes under 3 minutes, nearly all of it the 12 ns transient.
 
 ## One-off idle flips in the schematic mismatch run (ff_hot)
 In a 50-sample no-input mismatch run of the schematic at ff_hot, two samples each showed a single
@@ -193,4 +215,6 @@ On the core with low-Vt input pairs, the noise testbench at this crossing needed
 nearly every point of its six DC sweeps and ran past signoff's 30-minute time-out, where the
 earlier core took about 17 minutes. records/coqdiv8_crossings.toml now triples the time-out, but
 the rerun was still in its fifth sweep after 80 minutes and was stopped, so the noise rows at that
-crossing are not measured (doc/crossings.md). The cause in the sweeps was not found.
+crossing were not measured. With the sweeps replaced by a bisection over operating points
+(Noise testbench slow on the extracted core, above) the crossing ran within its ordinary
+time-out and the noise rows there are measured (doc/crossings.md).
