@@ -286,9 +286,11 @@ table keeps each finding with the test or run that now covers it.
        cause.
      - medium
      - Each switching point is found by bisection over operating points solved afresh, one
-       operating point serving the three held stages. Scratch runs of the old sweeps traced
-       the gmin stepping to the transient path's whole core, which is static during the sweeps,
-       and not to the latch loads of the held stages (doc/failures.md).
+       held stage at a time with the others parked at a rail. Scratch runs of the old sweeps
+       traced their gmin stepping to the transient path's whole core, which is static during
+       the sweeps, and not to the latch loads of the held stages. Those loads, balanced near
+       mid-rail, slow a fresh operating point only when several held stages sit at their
+       switching points at once (doc/failures.md).
      - Rows noise_floor, noise_floor_hot and noise_bias_offset, whose figures at tt, ss_cold and
        ss_hot are unchanged within 0.01 dB and 0.01 mV (README), and the crossing ff, -40 C,
        1.98 V, now measured.

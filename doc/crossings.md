@@ -22,21 +22,14 @@ Each row is judged at every corner of the run, also where the specification sets
 | divide_1g0 | every corner | at least 7.99, at most 8.01 |  | 8.0001 | 8.0008 | 8.0015 | 8.0007 | 8.0005 | 7.9999 | 8.0003 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
 | divide_0g9_250mv | every corner | at least 7.99, at most 8.01 |  | 8.0002 | 7.9999 | 7.9999 | 8.0006 | 8.0004 | 8 | 8.0003 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
 | divide_200m_hold | every corner | at least 7.99, at most 8.01 |  | 8.0001 | 8.0003 | 8.0004 | 8.0003 | 8.0001 | 8 | 8 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
-| noise_floor | tt, ss_cold, ss_hot | at most -150 | dBc/Hz | -153.46 |  | -153.32 | -151.96 | -154.12 | -152.45 | -155.07 | not measured | not measured, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
-| noise_floor_stretch | tt, ss_cold, ss_hot | at most -155 | dBc/Hz | -153.46 |  | -153.32 | -151.96 | -154.12 | -152.45 | -155.07 | not measured | not measured, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic (stretch) |
-| duty_cycle | every corner | at least 45, at most 55 | % | 49.267 | 49.929 | 51.146 | 49.483 | 50.078 | 49.064 | 49.314 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
+| noise_floor | tt, ss_cold, ss_hot | at most -150 | dBc/Hz | -153.46 | -157.53 | -153.32 | -151.96 | -154.12 | -152.45 | -155.07 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
+| noise_floor_stretch | tt, ss_cold, ss_hot | at most -155 | dBc/Hz | -153.46 | -157.53 | -153.32 | -151.96 | -154.12 | -152.45 | -155.07 | 5 of 7 | missed, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic (stretch) |
+| duty_cycle | every corner | at least 45, at most 55 | % | 49.266 | 49.925 | 51.116 | 49.483 | 50.08 | 49.062 | 49.307 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
 | power | tt | at most 3 | mW | 2.6351 | 4.7074 | 1.5191 | 1.974 | 1.6219 | 2.2343 | 6.9325 | 2 of 7 | missed, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
 | highpass_corner | every corner | at most 20 | MHz | 6.7305 | 7.5854 | 8.9763 | 9.2499 | 9.6319 | 9.518 | 8.3894 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
 | inamp_stability | every corner | at least 45 | deg | 97.411 | 97.042 | 94.68 | 95.217 | 94.706 | 95.15 | 97.94 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
 | inamp_startup | every corner | at most 1000 | ns | 120.9 | 96.983 | 81.425 | 91.573 | 93.955 | 110.33 | 84.196 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
-| noise_bias_offset | tt, ss_cold, ss_hot | at most 50 | mV | 2.719 |  | 2.889 | 0.1569 | 0.4721 | 3.391 | 1.103 | not measured | not measured, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
+| noise_bias_offset | tt, ss_cold, ss_hot | at most 50 | mV | 2.719 | 2.012 | 2.889 | 0.1606 | 0.4721 | 3.391 | 1.103 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
 | power_budget | tt | at most 2.8 | mW | 2.6351 | 4.7074 | 1.5191 | 1.974 | 1.6219 | 2.2343 | 6.9325 | 2 of 7 | missed, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
-| noise_floor_hot | ss_hot | at most -150.3 | dBc/Hz | -153.46 |  | -153.32 | -151.96 | -154.12 | -152.45 | -155.07 | not measured | not measured, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
+| noise_floor_hot | ss_hot | at most -150.3 | dBc/Hz | -153.46 | -157.53 | -153.32 | -151.96 | -154.12 | -152.45 | -155.07 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
 | hold_margin | ff_hot | at least 250 | mV | 468.76 | 720.8 | 802.66 | 656.47 | 686.14 | 465.94 | 488.72 | 0 of 7 | met, coqdiv8_core extracted, coqdiv8_inamp, coqdiv8_outmux and kit cells schematic |
-
-Rows that signoff could not judge at every corner:
-
-- noise_floor: 1 of 7 runs gave no value: at ff_cold_1v98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
-- noise_floor_stretch: 1 of 7 runs gave no value: at ff_cold_1v98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
-- noise_bias_offset: 1 of 7 runs gave no value: at ff_cold_1v98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
-- noise_floor_hot: 1 of 7 runs gave no value: at ff_cold_1v98, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)

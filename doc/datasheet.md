@@ -50,7 +50,8 @@ ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and 
 | divide ratio at 200 MHz, dynamic hold | 7.99 to 8.01 | 8.0003 | 8.0001 | 8.0003 | 8.0002 | extracted core |
 | hold margin of stage 3 at 200 MHz | 250 mV at ff_hot | 668 mV | 866 mV | 620 mV | 489 mV | extracted core |
 | divide ratio at 1.6 GHz (stretch) | 7.99 to 8.01 | 8.0005 | | | | extracted core |
-| highest input frequency, transistors | | 2.64 GHz | 1.63 GHz | 1.66 GHz | 3.71 GHz | extracted core |
+| highest input frequency, transistors (middle of the last bracket) | | 2.64 GHz | 1.63 GHz | 1.66 GHz | 3.71 GHz | extracted core |
+| highest input frequency seen dividing in that search | 1.5 GHz | 2.61 GHz | 1.61 GHz | 1.64 GHz | 3.66 GHz | extracted core |
 | highest input frequency, model | | 2.67 GHz | 1.57 GHz | 1.72 GHz | 3.85 GHz | model |
 | model error | 10 % | 1.3 % | 3.6 % | 3.9 % | 3.9 % | model against extracted core |
 | DIV_OUT duty at 0.9 GHz | 45 to 55 % | 49.7 % | 50.9 % | 49.2 % | 49.3 % | extracted core |
@@ -62,7 +63,7 @@ ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and 
 | amplifier gain at 0.9 GHz | 4 at ss_cold | 9.84 | 4.09 | 11.42 | 6.86 | schematic amplifier, extracted core as load |
 | amplifier loop phase margin | 45 deg | 95.2 deg | 91.0 deg | 93.5 deg | 97.9 deg | schematic amplifier |
 | amplifier bias settling after the supply ramp | 1000 ns | 92 ns | 50 ns | 122 ns | 172 ns | schematic amplifier |
-| divides within 1 us of a supply ramp, no initial state | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | extracted core |
+| divide ratio from 400 ns after a supply ramp, no initial state | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | extracted core |
 | DIV_OUT with SEL 01, 10, 11 at 1.0 GHz | 2, 4 and 8 | 2.0002, 4.0004, 8.0005 | 2.0002, 4.0004, 8.0007 | 2.0001, 4.0001, 8.0002 | 2.0001, 4.0001, 8.0003 | extracted core |
 | idle current, no input | 1.65 mA at tt | 1.27 mA | 0.051 mA | 0.58 mA | 4.91 mA | extracted core |
 | DIV_OUT crossings with no input | 0 | 0 | 0 | 0 | 0 | extracted core |
@@ -77,7 +78,9 @@ and the other corners are printed for information.
 
 The extracted chain divides up to 1.63 GHz at ss_cold and 1.66 GHz at ss_hot, so the 1.0 GHz row
 has 63 % of margin at the slowest corner, and it divides at 1.2 GHz in every mismatch sample at
-both slow corners (`make mismatch`, doc/mismatch.md). Above fmax stage 1 divides by 3. The model
+both slow corners (`make mismatch`, doc/mismatch.md). The sign-off holds the highest frequency
+seen dividing in the model bench's search at 1.5 GHz or more at every corner. Above fmax stage 1
+divides by 3. The model
 reads the limit from the first restorer's decision time, which tracks stage 1, with a constant
 fitted on this core (doc/model.md). It predicts the transistors within 10 % at every sign-off
 corner and at every supply from 1.62 to 1.98 V at each corner's process and temperature
@@ -169,7 +172,7 @@ takes the divide-by-8 output of the 1.6 GHz stretch input (200 MHz) with timing 
 ## Integration notes
 
 - The latches have no reset. From a supply ramp with no initial state and the input running, the
-  chain divides within 1 us at every corner.
+  chain divides by 8 over the four output periods that follow 400 ns at every corner.
 - The amplifier biases itself through its feedback resistor (about 60 kohm of res_high_po) and
   settles within 172 ns of the supply ramp at every corner.
 - DIV_OUT was simulated with one flip-flop clock pin and 10 fF of wire. Other loads were not

@@ -143,9 +143,15 @@ under the sign-off's start-up file, with only the sweeps kept, found where it co
 
 So each sweep point failed to converge from the previous one in the whole core, whose amplifier
 rests at its trip point and whose clock generator, latches and restorers rest near mid-rail.
-The bench now searches each held input by bisection over fresh operating points, with one
-operating point serving the three held stages, 13 in all. The noise figures are unchanged and
-a run takes under 3 minutes, nearly all of it the 12 ns transient.
+The bench now searches each held input by bisection over fresh operating points. A first cut
+searched the three held stages together, one operating point serving all three. It matched the
+old figures at the sign-off corners, but at ff, -40 C, 1.98 V the operating points with three
+held stages near their switching points, each with its latch loads balanced, failed gmin and
+source stepping and fell back to a transient operating point, minutes each. The bench now
+searches one held stage at a time with the other two parked at 0.3 V, where their outputs sit at
+a rail, and runs each .noise with its own stage alone at its switching point. The noise floors
+at tt, ss_cold and ss_hot moved by 0.01 dB at most, and a run at those corners takes about two
+minutes, most of it the 12 ns transient.
 
 ## One-off idle flips in the schematic mismatch run (ff_hot)
 In a 50-sample no-input mismatch run of the schematic at ff_hot, two samples each showed a single
