@@ -27,9 +27,9 @@ RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV
 
 ## Results
 
-The figures below come from `signoff sim` runs of every bench at the four corners on the
-circuits of commit 8767c8d, with the model's constant as committed there, and the clean-clone CI
-run named at the end of this section gave the same row figures. Every chain-level figure
+The figures below come from the clean-clone CI run of commit b634a15 named at the end of this
+section. The circuits and the model's constant are those of commit 8767c8d, and only the noise,
+startup and duty benches changed after it (CI time, below). Every chain-level figure
 simulates the core from its extraction (capacitance only) and the amplifier and output select
 from their schematics, with estimated wires between the blocks. doc/datasheet.md presents the
 same figures for the engineer who integrates the macro.
@@ -41,15 +41,16 @@ same figures for the engineer who integrates the macro.
 | core_divide_1g0, the core alone (own configuration) | core | 7.99 to 8.01 | 8.0000 | 8.0000 | 8.0000 | 8.0000 | met, extracted core |
 | divide_1g2 (own row), 1.2 GHz, 600 mVpp | margin | 7.99 to 8.01 | 8.0004 | 8.0008 | 8.0002 | 8.0003 | met, extracted core |
 | divide_1g2_mismatch (own row), 10 samples | margin | 7.99 to 8.01 | | 8.0005 to 8.0012 | 8.0002 to 8.0002 | | met, extracted core |
+| fmax_margin (own row), highest input frequency seen dividing in the model bench's search | model | 1.5 GHz | 2.606 GHz | 1.608 GHz | 1.638 GHz | 3.657 GHz | met, extracted core |
 | divide_0g9_250mv | sens | 7.99 to 8.01 | 8.0007 | 8.0006 | 8.0005 | 8.0002 | met, extracted core |
 | divide_200m_hold | hold | 7.99 to 8.01 | 8.0003 | 8.0001 | 8.0003 | 8.0002 | met, extracted core |
 | hold_margin (own row), stage 3 in hold at 200 MHz | hold | 250 mV at ff_hot | (668 mV) | (866 mV) | (620 mV) | 489 mV | met, extracted core |
-| duty_cycle | duty | 45 to 55 % | 49.66 % | 50.87 % | 49.22 % | 49.31 % | met, extracted core |
-| duty_cycle_mismatch, 10 samples | duty | 45 to 55 % | 49.38 to 49.99 % | 50.22 to 51.57 % | | 49.14 to 49.51 % | met, extracted core |
+| duty_cycle | duty | 45 to 55 % | 49.66 % | 50.87 % | 49.22 % | 49.30 % | met, extracted core |
+| duty_cycle_mismatch, 10 samples | duty | 45 to 55 % | 49.39 to 50.00 % | 50.22 to 51.56 % | | 49.14 to 49.53 % | met, extracted core |
 | power at 1.0 GHz, TEST low | chain | 3.0 mW at tt | 2.68 mW | (1.54 mW) | (1.82 mW) | (6.87 mW) | met, extracted core |
 | power_budget (own row), the same figure | chain | 2.8 mW at tt | 2.68 mW | | | | met, extracted core |
-| noise_floor, estimate from .noise | noise | -150 dBc/Hz | -154.73 | -152.86 | -150.44 | | met, extracted core |
-| noise_floor_hot (own row), the same figure | noise | -150.3 dBc/Hz at ss_hot | | | -150.44 | | met by 0.14 dB, extracted core |
+| noise_floor, estimate from .noise | noise | -150 dBc/Hz | -154.73 | -152.87 | -150.45 | | met, extracted core |
+| noise_floor_hot (own row), the same figure | noise | -150.3 dBc/Hz at ss_hot | | | -150.45 | | met by 0.15 dB, extracted core |
 | noise_bias_offset (own row) | noise | 50 mV | 0.56 mV | 3.1 mV | 4.7 mV | | met, extracted core |
 | test_count, counter co-simulated | selftest | 17 to 19 | 18 | | | | met, extracted core |
 | test_known_outputs (own row) | selftest | 0 | 0 | | | | met, extracted core |
@@ -65,7 +66,7 @@ same figures for the engineer who integrates the macro.
 | select_div2 (own row), SEL 01 | select | 1.99 to 2.01 | 2.0002 | 2.0002 | 2.0001 | 2.0001 | met, extracted core |
 | select_div4 (own row), SEL 10 | select | 3.99 to 4.01 | 4.0004 | 4.0004 | 4.0001 | 4.0001 | met, extracted core |
 | select_div8 (own row), SEL 11 | select | 7.99 to 8.01 | 8.0005 | 8.0007 | 8.0002 | 8.0003 | met, extracted core |
-| divider_startup (own row), ratio after 1 us | startup | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | met, extracted core |
+| divider_startup (own row), ratio from 400 ns after the ramp | startup | 7.99 to 8.01 | 8.0002 | 8.0000 | 8.0003 | 8.0006 | met, extracted core |
 | idle_quiet (own row), DIV_OUT crossings with no input | idle | 0 | 0 | 0 | 0 | 0 | met, extracted core |
 | idle_current (own row), supply current with no input | idle | 1.65 mA at tt | 1.27 mA | (0.051 mA) | (0.58 mA) | (4.91 mA) | met, extracted core |
 | logic_bench, failed checks of 540 | logic_tb | 0 | 0 | | | | met, RTL in Icarus |
@@ -74,7 +75,7 @@ same figures for the engineer who integrates the macro.
 | flow_setup, worst setup slack, slow and fast, 5 % derate | flow | 0 ns | 1.639 ns | | | | met, routed counter |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | flow | 0 ns | 0.157 ns | | | | met, routed counter |
 | divide_1g6 (stretch) | fast | 7.99 to 8.01 | 8.0005 | 8.0031 | 8.0004 | 8.0003 | met, extracted core |
-| noise_floor_stretch (stretch) | noise | -155 dBc/Hz | -154.73 | -152.86 | -150.44 | | missed, extracted core |
+| noise_floor_stretch (stretch) | noise | -155 dBc/Hz | -154.73 | -152.87 | -150.45 | | missed, extracted core |
 
 Figures in parentheses are printed for information only, because the row is set at one corner
 and the idle current has no limit of its own. The logic and flow rows are judged once, at the tt
@@ -84,21 +85,74 @@ neither the amplifier nor the clock generator that loads it changed. The stretch
 is set at tt, and the other corners were run by hand.
 
 The clean-clone CI run (`bash .ci/run` with CI=true, an empty HOME and ../shared beside it) on
-commit 57bb781 ended with exit 0 in 11.1 minutes of wall time on 8 cores. It printed 195 passed
-for the tests of the measurement code, SIGNOFF OPEN for signoff/coqdiv8.toml (lock, 31 of 31
-specification and project items, 3 of 4 planted faults, the fourth a listed miss) and SIGNOFF
-PASS for signoff/coqdiv8_core.toml, and gave the row figures above. An earlier clean-clone run
-on 07459fd gave the same figures. Later commits change only README.md and doc/.
+commit b634a15 ended with exit 0 in 973 s (16.2 minutes) of wall time on 8 cores. It printed 195
+passed for the tests of the measurement code, SIGNOFF OPEN for signoff/coqdiv8.toml (lock, 32 of
+32 specification and project items, 4 of 5 planted faults, the fifth a listed miss) and SIGNOFF
+PASS for signoff/coqdiv8_core.toml, and gave the row figures above. Later commits change only
+README.md and doc/.
 
-signoff/pending lists three items. The planted fault restore_pair is no longer caught (below).
-Design review R25 and R26 belong to the power-down mode and the drawn amplifier, which are not
-built yet.
+signoff/pending lists five items. The planted fault restore_pair is no longer caught by
+divide_1g0, and the same patch is caught by fmax_margin (below). Design review R25 and R26
+belong to the power-down mode and the drawn amplifier, R29 to the model of the failing
+mechanism and R30 to the records on the whole macro, none of which is built yet.
+
+### CI time
+
+The noise, startup and duty benches were made shorter, with no row, corner or sample dropped.
+Bench time below is the sum over a bench's runs of the time from the first to the last file
+written in each run folder, and both columns come from clean-clone runs of `bash .ci/run` on
+this 8-core machine.
+
+| | 1c33d87 | b634a15 |
+|---|---|---|
+| CI wall time | 630 s | 973 s |
+| specification check (wall) | 533 s | 381 s |
+| faults check (wall) | 35 s | 534 s |
+| noise bench, 3 runs | 1197 s | 408 s |
+| startup bench, 4 runs | 714 s | 310 s |
+| duty bench, 34 runs | 584 s | 423 s |
+| model bench, 4 runs | 537 s | 573 s |
+| every bench | 4374 s | 3120 s |
+
+- The noise bench found each held stage's switching point with a coarse and a fine DC sweep,
+  and every sweep point of the pre-driver and driver needed gmin stepping. Scratch runs traced
+  that to the transient path's whole core, static during the sweeps, and not to the held
+  stages' latch loads (doc/failures.md). The bench now bisects over fresh operating points, one
+  held stage at a time with the other two parked at a rail, and a run is about two minutes, most
+  of it the 12 ns transient.
+- The startup bench took its ratio from 1 us. In runs of the same deck to 1.05 us with DIV_OUT
+  written, every output period was 8 input periods within 0.01 from 170 ns on at each corner, so
+  the ratio is now taken over the four output periods after 400 ns.
+- The duty bench settled for four output periods, but its first whole period already gave the
+  duty of the later ones within the scatter of the time step (0.03 % from period to period, in a
+  16-period run at tt, ss_cold and ff_hot). It now settles for one.
+- The faults check grew by the entry restore_pair_margin, which reruns the model bench at the
+  four corners one after another, about 500 s.
+
+The design review measured 24 min 22 s for a clean-clone run of 1c33d87, with each bench taking
+about twice the times above. The cause of that difference was not looked into.
+
+Figures of the changed benches at tt, before and after, from the two CI runs:
+
+| bench | figure | 1c33d87 | b634a15 |
+|---|---|---|---|
+| noise | floor | -154.73 dBc/Hz | -154.73 dBc/Hz |
+| noise | jitter, amplifier, shared, pre-driver, driver | 92.34 fs (62.27, 51.14, 36.38, 26.64) | 92.34 fs (62.27, 51.14, 36.39, 26.64) |
+| noise | bias offset | 0.5585 mV | 0.5565 mV |
+| startup | ratio | 8.0000 | 8.0002 |
+| duty | duty | 49.657 % | 49.661 % |
+
+At ss_cold and ss_hot the floor moved from -152.86 to -152.87 and from -150.44 to -150.45 dBc/Hz,
+because the parked stages change the transient's time steps. The startup ratio scatters by a few
+parts in 10^4 from period to period, and the duty figures of every corner and mismatch sample
+moved by 0.015 % at most.
 
 ### Speed margin
 
 - Nominally, the extracted chain divides up to 1.63 GHz at ss_cold and 1.66 GHz at ss_hot (the
   model bench's bracket, above), 63 % above the 1.0 GHz headline at the slowest corner, against
-  1.20 GHz before. The core alone, driven by a square wave through 500 ohm, divides at 1.5 GHz
+  1.20 GHz before. The project row fmax_margin holds the dividing end of that bracket at
+  1.5 GHz or more at every corner (1.608 GHz at ss_cold in CI). The core alone, driven by a square wave through 500 ohm, divides at 1.5 GHz
   and not at 1.6 GHz at ss_cold, and at 1.6 GHz and not at 1.7 GHz at ss_hot (`signoff sim
   signoff/coqdiv8_core.toml core --at fin=...` on commit 8767c8d).
 - Under mismatch, the chain divides at 1.2 GHz in all 50 samples at ss_cold (ratio 8.0005 to
@@ -121,9 +175,9 @@ built yet.
 - The power at 1.0 GHz and tt rose from 2.54 to 2.68 mW, because the clock generator's drivers
   now supply stage 1 latches of twice the width. That leaves 0.12 mW under the
   2.8 mW cap, which keeps room for the divide-by-8/9 blocks inside the specification's 3.0 mW.
-- The noise floor at ss_hot is -150.44 dBc/Hz, 0.14 dB inside the -150.3 dBc/Hz that the project
+- The noise floor at ss_hot is -150.45 dBc/Hz, 0.15 dB inside the -150.3 dBc/Hz that the project
   holds for the drawn amplifier's wiring, against -150.55 before. The split at ss_hot is
-  92.9 fs for the amplifier and 73.9, 78.0 and 51.9 fs for the shared, pre-driver and driver
+  92.9 fs for the amplifier and 73.8, 78.0 and 51.9 fs for the shared, pre-driver and driver
   stages, 151.2 fs in all. The driver's share rose from 46.2 fs, because stage 1 loads CK and CKB
   more. No amplifier or clock generator width was added.
 - With no input the macro draws 1.27 mA at tt and 4.91 mA at ff_hot, more than while dividing,
@@ -139,7 +193,7 @@ their caption.
 
 | record | target | file | commit |
 |---|---|---|---|
-| crossings of the specification's ranges | `make crossings` | doc/crossings.md | 07459fd |
+| crossings of the specification's ranges | `make crossings` | doc/crossings.md | d57bac5 |
 | 50-sample mismatch of sens, margin, hold and idle | `make mismatch` | doc/mismatch.md | 1472ded |
 | model against the transistors at three supplies | `make fmax_supply` | doc/fmax_supply.md | 8767c8d |
 | model on the core's schematic | `make model_schematic` | doc/model_schematic.md | 71c79c0 |
@@ -148,13 +202,12 @@ their caption.
 | noise floor by stage | `make noise_split` | doc/noise_split.md | 8767c8d |
 | least input amplitude against frequency, with the model | `make sensitivity` | doc/sensitivity.md | ecef0f6 |
 
-The crossings ran on the circuits of commit 07459fd. Every specification row holds at every
-crossing where it was measured, except power at ff with 1.98 V (4.71 and 6.93 mW), which the
-specification sets at tt alone, and the stretch noise floor. The noise bench at ff, -40 C and
-1.98 V needs gmin stepping at the points of its DC sweeps on this extraction and ran past
-signoff's 30-minute time-out, so the noise rows were not measured at that crossing; the other six
-crossings give -151.96 to -155.07 dBc/Hz. A rerun with three times the patience was still in its
-fifth sweep after 80 minutes when this session ended, so that crossing stays unmeasured.
+The crossings ran on commit d57bac5, whose circuits are those of 8767c8d. Every specification
+row holds at every crossing, except power at ff with 1.98 V (4.71 and 6.93 mW), which the
+specification sets at tt alone, and the stretch noise floor. The noise rows at ff, -40 C and
+1.98 V, which the old noise bench could not finish within its time-out, are now measured there:
+-157.53 dBc/Hz with a bias offset of 2.0 mV, in under 4 minutes. The other six crossings give
+-151.96 to -155.07 dBc/Hz, as before.
 
 The records on model_schematic, low_frequency and sensitivity ran on the core before stage 1 was
 widened and the input pairs became low Vt, and were not run again. The low-frequency run there
@@ -184,16 +237,20 @@ doc/coqdiv8_core_layout.png from the GDS.
 |---|---|---|---|
 | slave_clock | signoff/coqdiv8.toml | the slave latch of every stage clocked by the master's phase, in schematic and layout | divide_1g0 |
 | clock_driver | signoff/coqdiv8.toml | the PMOS of both clock drivers drawn with one 2.1 um finger instead of ten, in schematic and layout | divide_1g0 (no output edges at ss_cold and ss_hot) |
-| restore_pair | signoff/coqdiv8.toml | the input pair of every restorer drawn at 0.42 um instead of 1 um, in schematic and layout | not caught, a listed miss in signoff/pending |
+| restore_pair | signoff/coqdiv8.toml | the input pair of every restorer drawn at 0.42 um instead of 1 um, in schematic and layout | not caught by divide_1g0, a listed miss in signoff/pending |
+| restore_pair_margin | signoff/coqdiv8.toml | the same patch | fmax_margin (dividing end 1.21 GHz at ss_cold and 1.20 GHz at ss_hot) |
 | short_window | signoff/coqdiv8.toml | the counter's window one REF_CLK period short | logic_bench |
 | ckb_feed_via | signoff/coqdiv8_core.toml | the via from the clock generator's ckb output to its feed track left out | core_divide_1g0 |
 
 clock_driver moves the clock slew and duty error that the model reads. Run once by hand on a
 faulted copy at tt, the model bench read a slew of 98 ps against 36 ps and a high-time error of
-CK of -55 ps against -0.7 ps, and the transistors' fmax fell from 2.64 to 1.50 GHz. restore_pair
-moved the model's restorer time with the transistors on the core before the low-Vt pairs, and
-still moves it (397 to 502 ps at ss_cold in a what-if run of the extracted core), but with the
-low-Vt pair the chain divides at 1.0 and 1.2 GHz at every corner under it, so no row fails.
+CK of -55 ps against -0.7 ps, and the transistors' fmax fell from 2.64 to 1.50 GHz. With the
+low-Vt restorer pair the chain still divides at 1.0 and 1.2 GHz at every corner under
+restore_pair, so divide_1g0 does not see it. It still moves the model's restorer time and the
+transistors' fmax: run once by hand on a faulted copy (`signoff sim signoff/coqdiv8.toml model`
+at the four corners), the restorer time at ss_cold rose from 394 to 511 ps and the dividing end
+of the bracket fell from 1.61 to 1.21 GHz at ss_cold and from 1.64 to 1.20 GHz at ss_hot, under
+the 1.5 GHz of fmax_margin, which the entry restore_pair_margin names.
 
 ## Commands
 

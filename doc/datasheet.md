@@ -37,8 +37,8 @@ blocks. No figure is measured on silicon.
 
 ## Results at the sign-off corners
 
-From `signoff sim` runs of every bench on the circuits of commit 8767c8d, which the clean-clone
-CI run named in the README repeated with the same figures. The corners are tt (1.8 V, 27 C),
+From the clean-clone CI run of commit b634a15 named in the README, whose circuits are those of
+commit 8767c8d. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives high).
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | simulated |
@@ -55,15 +55,15 @@ ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and 
 | highest input frequency, model | | 2.67 GHz | 1.57 GHz | 1.72 GHz | 3.85 GHz | model |
 | model error | 10 % | 1.3 % | 3.6 % | 3.9 % | 3.9 % | model against extracted core |
 | DIV_OUT duty at 0.9 GHz | 45 to 55 % | 49.7 % | 50.9 % | 49.2 % | 49.3 % | extracted core |
-| duty over 10 mismatch samples | 45 to 55 % | 49.38 to 49.99 % | 50.22 to 51.57 % | | 49.14 to 49.51 % | extracted core |
+| duty over 10 mismatch samples | 45 to 55 % | 49.39 to 50.00 % | 50.22 to 51.56 % | | 49.14 to 49.53 % | extracted core |
 | power at 1.0 GHz, TEST low | 3.0 mW at tt | 2.68 mW | 1.54 mW | 1.82 mW | 6.87 mW | extracted core |
-| noise floor at 1 GHz, estimate from .noise | -150 dBc/Hz | -154.7 | -152.9 | -150.4 | | extracted clock loads |
-| noise floor, stretch | -155 dBc/Hz | -154.7 | -152.9 | -150.4 | | missed, stretch only |
+| noise floor at 1 GHz, estimate from .noise | -150 dBc/Hz | -154.73 | -152.87 | -150.45 | | extracted clock loads |
+| noise floor, stretch | -155 dBc/Hz | -154.73 | -152.87 | -150.45 | | missed, stretch only |
 | amplifier high-pass corner | 20 MHz | 9.8 MHz | 14.1 MHz | 10.1 MHz | 5.1 MHz | schematic amplifier |
 | amplifier gain at 0.9 GHz | 4 at ss_cold | 9.84 | 4.09 | 11.42 | 6.86 | schematic amplifier, extracted core as load |
 | amplifier loop phase margin | 45 deg | 95.2 deg | 91.0 deg | 93.5 deg | 97.9 deg | schematic amplifier |
 | amplifier bias settling after the supply ramp | 1000 ns | 92 ns | 50 ns | 122 ns | 172 ns | schematic amplifier |
-| divide ratio from 400 ns after a supply ramp, no initial state | 7.99 to 8.01 | 8.000 | 8.000 | 8.000 | 8.000 | extracted core |
+| divide ratio from 400 ns after a supply ramp, no initial state | 7.99 to 8.01 | 8.0002 | 8.0000 | 8.0003 | 8.0006 | extracted core |
 | DIV_OUT with SEL 01, 10, 11 at 1.0 GHz | 2, 4 and 8 | 2.0002, 4.0004, 8.0005 | 2.0002, 4.0004, 8.0007 | 2.0001, 4.0001, 8.0002 | 2.0001, 4.0001, 8.0003 | extracted core |
 | idle current, no input | 1.65 mA at tt | 1.27 mA | 0.051 mA | 0.58 mA | 4.91 mA | extracted core |
 | DIV_OUT crossings with no input | 0 | 0 | 0 | 0 | 0 | extracted core |

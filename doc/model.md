@@ -114,3 +114,19 @@ faulted copy (commit 71c79c0 and the patch), the model bench gave:
 so the model follows the slip within 6 %. At ss_cold the chain no longer divides at 1.0 GHz,
 which fails row divide_1g0, the row that the faults check runs. The model bench itself stops at
 ss_cold under the fault, because it characterises at 1.0 GHz.
+
+On the present core, with low-Vt input pairs in every latch and restorer, the same patch no longer
+stops the chain at 1.0 or 1.2 GHz, so divide_1g0 does not catch it and that entry is a listed
+miss. Run once by hand on a faulted copy of the circuits of commit 8767c8d (`signoff sim
+signoff/coqdiv8.toml model` at the four corners), against the clean figures of the CI run of
+commit b634a15:
+
+| corner | t_r, clean / fault | model, clean / fault | transistors, clean / fault | dividing end, clean / fault |
+|---|---|---|---|---|
+| tt | 231 / 309 ps | 2.67 / 2.00 GHz | 2.64 / 2.07 GHz | 2.61 / 2.05 GHz |
+| ss_cold | 394 / 511 ps | 1.57 / 1.21 GHz | 1.63 / 1.23 GHz | 1.61 / 1.21 GHz |
+| ss_hot | 359 / 491 ps | 1.72 / 1.26 GHz | 1.66 / 1.21 GHz | 1.64 / 1.20 GHz |
+| ff_hot | 160 / 219 ps | 3.85 / 2.82 GHz | 3.71 / 2.85 GHz | 3.66 / 2.82 GHz |
+
+The model follows the slip within 3.9 %, and the dividing end falls under the 1.5 GHz of row
+fmax_margin at both slow corners, which the fault entry restore_pair_margin runs.
