@@ -29,7 +29,7 @@ inoise2 0 xdut.xcore.q2 trrandom(2 50p 0 {inoise_rms} 0)
 inoise3 0 xdut.xcore.q3 trrandom(2 50p 0 {inoise_rms} 0)
 
 * RUN LENGTH
-* At every corner DIV_OUT first rises 100 to 145 ns into the ramp, and every
+* At every corner DIV_OUT first rises 95 to 145 ns into the ramp, and every
 * output period is 8 input periods within 0.01 from 170 ns on. The ratio is
 * taken over four output periods after 400 ns, more than twice that, and so
 * shows division well within the 1 us allowed. One more period holds the last

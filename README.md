@@ -112,6 +112,7 @@ this 8-core machine.
 | startup bench, 4 runs | 714 s | 310 s |
 | duty bench, 34 runs | 584 s | 423 s |
 | model bench, 4 runs | 537 s | 573 s |
+| margin bench, 24 runs | 358 s | 409 s |
 | every bench | 4374 s | 3120 s |
 
 - The noise bench found each held stage's switching point with a coarse and a fine DC sweep,
@@ -245,8 +246,8 @@ doc/coqdiv8_core_layout.png from the GDS.
 clock_driver moves the clock slew and duty error that the model reads. Run once by hand on a
 faulted copy at tt, the model bench read a slew of 98 ps against 36 ps and a high-time error of
 CK of -55 ps against -0.7 ps, and the transistors' fmax fell from 2.64 to 1.50 GHz. With the
-low-Vt restorer pair the chain still divides at 1.0 and 1.2 GHz at every corner under
-restore_pair, so divide_1g0 does not see it. It still moves the model's restorer time and the
+low-Vt restorer pair the chain still divides at 1.0 GHz at every corner under restore_pair, so
+divide_1g0 does not see it. It still moves the model's restorer time and the
 transistors' fmax: run once by hand on a faulted copy (`signoff sim signoff/coqdiv8.toml model`
 at the four corners), the restorer time at ss_cold rose from 394 to 511 ps and the dividing end
 of the bracket fell from 1.61 to 1.21 GHz at ss_cold and from 1.64 to 1.20 GHz at ss_hot, under

@@ -213,8 +213,10 @@ to the sign change of the restorer's cross-coupled pair) at every step.
   at, no longer sets the limit. The hold margin of stage 3 at 200 MHz and ff_hot is 489 mV, as
   before the change, and the power at 1.0 GHz and tt rose from 2.54 to 2.68 mW.
 - The low-Vt restorer pair has so much margin that the planted fault restore_pair (its input
-  pair at 0.42 um) no longer stops the chain at 1.0 or 1.2 GHz. It stays in as a listed miss
-  (signoff/pending).
+  pair at 0.42 um) no longer stops the chain at 1.0 GHz, and at ss_cold it divides at 1.2 GHz.
+  It stays in as a listed miss against divide_1g0 (signoff/pending). Its dividing end in the
+  model bench's search falls to 1.21 GHz at ss_cold and 1.20 GHz at ss_hot, so the entry
+  restore_pair_margin catches the same patch through row fmax_margin.
 
 ## Crossing noise run past its time-out (ff, -40 C, 1.98 V)
 On the core with low-Vt input pairs, the noise testbench at this crossing needed gmin stepping at
