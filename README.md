@@ -130,8 +130,8 @@ this 8-core machine.
 - The faults check grew by the entry restore_pair_margin, which reruns the model bench at the
   four corners one after another, about 500 s.
 
-The design review measured 24 min 22 s for a clean-clone run of 1c33d87, with each bench taking
-about twice the times above. The cause of that difference was not looked into.
+The design review measured 24 min 22 s for a clean-clone run of 1c33d87, with the noise, startup
+and duty benches taking two to three times the bench times above. The cause of that difference was not looked into.
 
 Figures of the changed benches at tt, before and after, from the two CI runs:
 
@@ -143,8 +143,9 @@ Figures of the changed benches at tt, before and after, from the two CI runs:
 | startup | ratio | 8.0000 | 8.0002 |
 | duty | duty | 49.657 % | 49.661 % |
 
-At ss_cold and ss_hot the floor moved from -152.86 to -152.87 and from -150.44 to -150.45 dBc/Hz,
-because the parked stages change the transient's time steps. The startup ratio scatters by a few
+At ss_cold and ss_hot the floor moved from -152.86 to -152.87 and from -150.44 to -150.45 dBc/Hz.
+The switching points now come from a bisection instead of an interpolated sweep, and the
+transient runs with the held stages parked, which moves its time steps a little. The startup ratio scatters by a few
 parts in 10^4 from period to period, and the duty figures of every corner and mismatch sample
 moved by 0.015 % at most.
 
@@ -153,8 +154,8 @@ moved by 0.015 % at most.
 - Nominally, the extracted chain divides up to 1.63 GHz at ss_cold and 1.66 GHz at ss_hot (the
   model bench's bracket, above), 63 % above the 1.0 GHz headline at the slowest corner, against
   1.20 GHz before. The project row fmax_margin holds the dividing end of that bracket at
-  1.5 GHz or more at every corner (1.608 GHz at ss_cold in CI). The core alone, driven by a square wave through 500 ohm, divides at 1.5 GHz
-  and not at 1.6 GHz at ss_cold, and at 1.6 GHz and not at 1.7 GHz at ss_hot (`signoff sim
+  1.5 GHz or more at every corner (1.608 GHz at ss_cold in CI). The core alone, driven by a
+  square wave through 500 ohm, divides at 1.5 GHz and not at 1.6 GHz at ss_cold, and at 1.6 GHz and not at 1.7 GHz at ss_hot (`signoff sim
   signoff/coqdiv8_core.toml core --at fin=...` on commit 8767c8d).
 - Under mismatch, the chain divides at 1.2 GHz in all 50 samples at ss_cold (ratio 8.0005 to
   8.0014) and all 50 at ss_hot (8.0002 to 8.0003), `make mismatch` (doc/mismatch.md) run on
