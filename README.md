@@ -27,7 +27,7 @@ RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit b634a15 named at the end of this
+The figures below come from the clean-clone CI run of commit fb35632 named at the end of this
 section. The circuits and the model's constant are those of commit 8767c8d, and only the noise,
 startup and duty benches changed after it (CI time, below). Every chain-level figure
 simulates the core from its extraction (capacitance only) and the amplifier and output select
@@ -85,11 +85,12 @@ neither the amplifier nor the clock generator that loads it changed. The stretch
 is set at tt, and the other corners were run by hand.
 
 The clean-clone CI run (`bash .ci/run` with CI=true, an empty HOME and ../shared beside it) on
-commit b634a15 ended with exit 0 in 973 s (16.2 minutes) of wall time on 8 cores. It printed 195
+commit fb35632 ended with exit 0 in 1059 s (17.7 minutes) of wall time on 8 cores. It printed 195
 passed for the tests of the measurement code, SIGNOFF OPEN for signoff/coqdiv8.toml (lock, 32 of
 32 specification and project items, 4 of 5 planted faults, the fifth a listed miss) and SIGNOFF
-PASS for signoff/coqdiv8_core.toml, and gave the row figures above. Later commits change only
-README.md and doc/.
+PASS for signoff/coqdiv8_core.toml, and gave the row figures above. An earlier clean-clone run on
+b634a15, whose benches and circuits are the same, gave the same figures in 973 s. Later commits
+change only README.md and doc/.
 
 signoff/pending lists five items. The planted fault restore_pair is no longer caught by
 divide_1g0, and the same patch is caught by fmax_margin (below). Design review R25 and R26
@@ -103,17 +104,20 @@ Bench time below is the sum over a bench's runs of the time from the first to th
 written in each run folder, and both columns come from clean-clone runs of `bash .ci/run` on
 this 8-core machine.
 
-| | 1c33d87 | b634a15 |
+| | 1c33d87 | fb35632 |
 |---|---|---|
-| CI wall time | 630 s | 973 s |
-| specification check (wall) | 533 s | 381 s |
-| faults check (wall) | 35 s | 534 s |
-| noise bench, 3 runs | 1197 s | 408 s |
-| startup bench, 4 runs | 714 s | 310 s |
-| duty bench, 34 runs | 584 s | 423 s |
-| model bench, 4 runs | 537 s | 573 s |
-| margin bench, 24 runs | 358 s | 409 s |
-| every bench | 4374 s | 3120 s |
+| CI wall time | 630 s | 1059 s |
+| specification check (wall) | 533 s | 420 s |
+| faults check (wall) | 35 s | 577 s |
+| noise bench, 3 runs | 1197 s | 436 s |
+| startup bench, 4 runs | 714 s | 337 s |
+| duty bench, 34 runs | 584 s | 493 s |
+| model bench, 4 runs | 537 s | 658 s |
+| margin bench, 24 runs | 358 s | 422 s |
+| every bench | 4374 s | 3466 s |
+
+The run on b634a15 took 3 to 14 % less in each bench, so runs on this machine vary by about that
+much.
 
 - The noise bench found each held stage's switching point with a coarse and a fine DC sweep,
   and every sweep point of the pre-driver and driver needed gmin stepping. Scratch runs traced
@@ -128,14 +132,14 @@ this 8-core machine.
   duty of the later ones within the scatter of the time step (0.03 % from period to period, in a
   16-period run at tt, ss_cold and ff_hot). It now settles for one.
 - The faults check grew by the entry restore_pair_margin, which reruns the model bench at the
-  four corners one after another, about 500 s.
+  four corners one after another, about 500 to 540 s.
 
 The design review measured 24 min 22 s for a clean-clone run of 1c33d87, with the noise, startup
 and duty benches taking two to three times the bench times above. The cause of that difference was not looked into.
 
 Figures of the changed benches at tt, before and after, from the two CI runs:
 
-| bench | figure | 1c33d87 | b634a15 |
+| bench | figure | 1c33d87 | fb35632 |
 |---|---|---|---|
 | noise | floor | -154.73 dBc/Hz | -154.73 dBc/Hz |
 | noise | jitter, amplifier, shared, pre-driver, driver | 92.34 fs (62.27, 51.14, 36.38, 26.64) | 92.34 fs (62.27, 51.14, 36.39, 26.64) |

@@ -37,7 +37,7 @@ blocks. No figure is measured on silicon.
 
 ## Results at the sign-off corners
 
-From the clean-clone CI run of commit b634a15 named in the README, whose circuits are those of
+From the clean-clone CI run of commit fb35632 named in the README, whose circuits are those of
 commit 8767c8d. The corners are tt (1.8 V, 27 C),
 ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives high).
 

@@ -116,9 +116,10 @@ which fails row divide_1g0, the row that the faults check runs. The model bench 
 ss_cold under the fault, because it characterises at 1.0 GHz.
 
 On the present core, with low-Vt input pairs in every latch and restorer, the same patch no longer
-stops the chain at 1.0 GHz, so divide_1g0 does not catch it and that entry is a listed miss. Run once by hand on a faulted copy of the circuits of commit 8767c8d (`signoff sim
+stops the chain at 1.0 GHz, so divide_1g0 does not catch it and that entry is a listed miss. Run
+once by hand on a faulted copy of the circuits of commit 8767c8d (`signoff sim
 signoff/coqdiv8.toml model` at the four corners), against the clean figures of the CI run of
-commit b634a15:
+commit fb35632:
 
 | corner | t_r, clean / fault | model, clean / fault | transistors, clean / fault | dividing end, clean / fault |
 |---|---|---|---|---|
