@@ -3,6 +3,7 @@ coqdiv8 chain, 1.0 GHz at 600 mVpp, TEST low, SEL 00
 * Four output periods to settle, four to measure, and slack for the first edge.
 .param periods=10
 .include $ROOT/bench/chain.inc
+.include $ROOT/bench/mc_low.inc
 .include $ROOT/bench/ratio.inc
 
 * POWER OVER FOUR WHOLE OUTPUT PERIODS

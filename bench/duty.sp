@@ -6,6 +6,7 @@ coqdiv8 output duty cycle, 0.9 GHz at 600 mVpp
 * hold the crossings and one is spare.
 .param periods=7
 .include $ROOT/bench/chain.inc
+.include $ROOT/bench/mc_low.inc
 
 * DUTY AT HALF SUPPLY OVER FOUR PERIODS
 * Crossings are counted from a fixed settling time, so the first fall may come before the first rise.

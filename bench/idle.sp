@@ -1,5 +1,6 @@
 coqdiv8 no input, TEST low, SEL 00
 .include $ROOT/bench/fixture.inc
+.include $ROOT/bench/mc_low.inc
 .include $ROOT/bench/sel00.inc
 
 * NO INPUT

@@ -10,7 +10,7 @@ rsource rf_source rf_in 50
 
 * AMPLIFIER LOADED BY THE CORE
 xamp rf_in amp vdd 0 coqdiv8_inamp
-xcore amp d2 d4 d8 vdd 0 coqdiv8_core
+xcore amp 0 d2 d4 d8 vdd 0 coqdiv8_core
 cwamp amp 0 8f  ; estimated wire from the amplifier to the core
 
 .control

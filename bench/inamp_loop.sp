@@ -17,7 +17,7 @@ iinj 0 fwd dc 0 ac 0
 xinv fwd amp vdd 0 coqdiv8_inamp_inv
 
 * CORE AS LOAD
-xcore amp d2 d4 d8 vdd 0 coqdiv8_core
+xcore amp 0 d2 d4 d8 vdd 0 coqdiv8_core
 cwamp amp 0 8f  ; estimated wire from the amplifier to the core
 
 .control

@@ -8,7 +8,7 @@ vrf rf_source 0 dc 0
 rsource rf_source rf_in 50
 
 xamp rf_in amp vdd 0 coqdiv8_inamp
-xcore amp d2 d4 d8 vdd 0 coqdiv8_core
+xcore amp 0 d2 d4 d8 vdd 0 coqdiv8_core
 cwamp amp 0 8f  ; estimated wire from the amplifier to the core
 
 .control

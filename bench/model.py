@@ -18,8 +18,8 @@ from model_params import MeasureError  # noqa: E402
 CORE_NETS = {
     "ck": ("ck", "ck"),
     "ckb": ("ckb", "ckb"),
-    "m1": ("xdiv1_m", "xdiv1.m"),
-    "mb1": ("xdiv1_mb", "xdiv1.mb"),
+    "m1": ("m1", "m1"),
+    "mb1": ("mb1", "mb1"),
     "q1": ("q1", "q1"),
     "qb1": ("qb1", "qb1"),
     "xn1": ("xrestore1_xn", "xrestore1.xn"),
@@ -37,10 +37,10 @@ def core_body(netlist):
 
 def core_nets(netlist, instance):
     """Probe paths under the core instance xcore, taken from the netlist: the extraction is flat
-    (xdiv1/m is written xdiv1_m), the schematic keeps its hierarchy."""
+    (xrestore1/xn is written xrestore1_xn), the schematic keeps its hierarchy."""
     body = core_body(netlist)
     tokens = set(re.findall(r"[\w.]+", body.lower()))
-    flat = "xdiv1_m" in tokens and "xdiv1_mb" in tokens
+    flat = "xrestore1_xn" in tokens and "xrestore1_xp" in tokens
     hierarchical = re.search(r"(?im)^x\w*\s.*\bcoqdiv8_div2\s*$", body) is not None
     hierarchical = hierarchical and re.search(r"(?im)^x\w*\s.*\bcoqdiv8_restore\s*$", body) is not None
     if flat == hierarchical:
@@ -88,7 +88,8 @@ class Bench:
             if not path.is_file():
                 raise MeasureError(f"missing file {path}")
         self.nets = core_nets(self.netlist.read_text(), "xdut.xcore")
-        self.fixture = "\n".join(expand(ROOT / "bench" / "fixture.inc") + expand(ROOT / "bench" / "sel00.inc"))
+        self.fixture = "\n".join(expand(ROOT / "bench" / "fixture.inc") + expand(ROOT / "bench" / "sel00.inc")
+                                 + expand(ROOT / "bench" / "mc_low.inc"))
         self.runs = 0
 
     def deck(self, name, fin, probes):

@@ -11,21 +11,21 @@ vsupply vdd 0 {vdd}
 vrf rf_source 0 dc 0 ac 1 sin(0 0.3 1g)
 rsource rf_source rf_in 50 noisy=0
 xamp rf_in amp vdd 0 coqdiv8_inamp
-xcore amp d2 d4 d8 vdd 0 coqdiv8_core
+xcore amp 0 d2 d4 d8 vdd 0 coqdiv8_core
 cwamp amp 0 8f  ; estimated wire from the amplifier to the core
 * LATCH START STATE
 * 1.5 V is high at every corner. A parameter here gives an .ic syntax error on
 * subcircuit nodes in ngspice.
-.ic v(xcore.xdiv1.m)=1.5 v(xcore.xdiv1.mb)=0 v(xcore.q1)=0 v(xcore.qb1)=1.5
-.ic v(xcore.xdiv2.m)=1.5 v(xcore.xdiv2.mb)=0 v(xcore.q2)=0 v(xcore.qb2)=1.5
-.ic v(xcore.xdiv3.m)=1.5 v(xcore.xdiv3.mb)=0 v(xcore.q3)=0 v(xcore.qb3)=1.5
+.ic v(xcore.m1)=1.5 v(xcore.mb1)=0 v(xcore.q1)=0 v(xcore.qb1)=1.5
+.ic v(xcore.m2)=1.5 v(xcore.mb2)=0 v(xcore.q2)=0 v(xcore.qb2)=1.5
+.ic v(xcore.m3)=1.5 v(xcore.mb3)=0 v(xcore.q3)=0 v(xcore.qb3)=1.5
 
 * WIRES OF THE HELD STAGES
 * The held stages are built from the schematic blocks, which carry no wires,
 * so their output nets get the wiring capacitance of the same nets in the core.
 * The figures are the sums of Magic's capacitors on each net in the core's
 * extraction (signoff extract signoff/coqdiv8_core.toml coqdiv8_core).
-.param wire_n2=5.6f wire_n2b=5.67f wire_ck=14.01f wire_ckb=13.88f
+.param wire_n1=10.1f wire_n2=5.6f wire_n2b=5.68f wire_ck=15.07f wire_ckb=14.93f
 
 * SWITCHING POINTS
 * Each stage kind with its input tied to its output sits at its own trip point.
@@ -33,9 +33,25 @@ xtripshared trip_shared trip_shared vdd 0 coqdiv8_clkgen_shared
 xtrippre trip_pre trip_pre vdd 0 coqdiv8_clkgen_pre
 xtripdrive trip_drive trip_drive vdd 0 coqdiv8_clkgen_drive
 
-* SHARED STAGE HELD, WHOLE CORE AS LOAD
+* SHARED STAGE HELD
+* Its load is the rest of the clock generator, stage 1 and restorer 1, which
+* is all that its output sees. The later stages and the phase selector of a
+* whole second core would only slow every operating point.
 vholdshared hold_shared 0 dc 0.3 ac 1  ; parked until its search
-xsharedset hold_shared shared_d2 shared_d4 shared_d8 vdd 0 coqdiv8_core
+xsharedset hold_shared shared_n1 vdd 0 coqdiv8_clkgen_shared
+xsharedpre shared_n1 shared_n2 vdd 0 coqdiv8_clkgen_pre
+xsharedpass shared_n1 shared_n2b vdd 0 coqdiv8_clkgen_pass
+xshareddriveck shared_n2 shared_ck vdd 0 coqdiv8_clkgen_drive
+xshareddriveckb shared_n2b shared_ckb vdd 0 coqdiv8_clkgen_drive
+xsharedequalck shared_ckb shared_ck vdd 0 coqdiv8_clkgen_equal
+xsharedequalckb shared_ck shared_ckb vdd 0 coqdiv8_clkgen_equal
+xsharedstage1 shared_ck shared_ckb shared_q1 shared_qb1 shared_m1 shared_mb1 vdd 0 coqdiv8_div2 fingers=4
+xsharedrestore1 shared_q1 shared_qb1 shared_ck2 shared_ck2b vdd 0 coqdiv8_restore
+csharedn1 shared_n1 0 {wire_n1}
+csharedn2 shared_n2 0 {wire_n2}
+csharedn2b shared_n2b 0 {wire_n2b}
+csharedck shared_ck 0 {wire_ck}
+csharedckb shared_ckb 0 {wire_ckb}
 
 * PRE-DRIVER HELD
 vholdpre hold_pre 0 dc 0.3 ac 1  ; parked until its search
@@ -45,7 +61,7 @@ xpredriveck pre_n2 pre_ck vdd 0 coqdiv8_clkgen_drive
 xpredriveckb pre_n2b pre_ckb vdd 0 coqdiv8_clkgen_drive
 xpreequalck pre_ckb pre_ck vdd 0 coqdiv8_clkgen_equal
 xpreequalckb pre_ck pre_ckb vdd 0 coqdiv8_clkgen_equal
-xprestage1 pre_ck pre_ckb pre_q1 pre_qb1 vdd 0 coqdiv8_div2
+xprestage1 pre_ck pre_ckb pre_q1 pre_qb1 pre_m1 pre_mb1 vdd 0 coqdiv8_div2 fingers=4
 xprerestore1 pre_q1 pre_qb1 pre_ck2 pre_ck2b vdd 0 coqdiv8_restore
 cpren2 pre_n2 0 {wire_n2}
 cpren2b pre_n2b 0 {wire_n2b}
@@ -62,7 +78,7 @@ xdrvck hold_drive drv_ck vdd 0 coqdiv8_clkgen_drive
 xdrvckb hold_drive drv_ckb vdd 0 coqdiv8_clkgen_drive
 xdrvequalck cross drv_ck vdd 0 coqdiv8_clkgen_equal
 xdrvequalckb cross drv_ckb vdd 0 coqdiv8_clkgen_equal
-xdrvstage1 drv_ck drv_ckb drv_q1 drv_qb1 vdd 0 coqdiv8_div2
+xdrvstage1 drv_ck drv_ckb drv_q1 drv_qb1 drv_m1 drv_mb1 vdd 0 coqdiv8_div2 fingers=4
 xdrvrestore1 drv_q1 drv_qb1 drv_ck2 drv_ck2b vdd 0 coqdiv8_restore
 cdrvck drv_ck 0 {wire_ck}
 cdrvckb drv_ckb 0 {wire_ckb}
@@ -72,7 +88,7 @@ set wr_singlescale
 set wr_vecnames
 * The noise vectors must be listed too, or .noise saves nothing.
 save amp xcore.xclkgen.n1 xcore.xclkgen.n2 xcore.ck xcore.ckb trip_shared trip_pre trip_drive
-save xsharedset.xclkgen.n1 pre_n2 drv_ck
+save shared_n1 pre_n2 drv_ck
 save onoise_spectrum inoise_spectrum onoise_total inoise_total onoise_total_r.xamp.xbias.xrf.rbody
 
 * TRIP POINTS
@@ -131,7 +147,7 @@ foreach stage shared pre drive
   let high = 1.4
   alter vhold$stage dc = $&high
   op
-  let out_shared = v(xsharedset.xclkgen.n1)
+  let out_shared = v(shared_n1)
   let out_pre = v(pre_n2)
   let out_drive = v(drv_ck)
   let high_error = out_$stage - target_$stage
@@ -139,7 +155,7 @@ foreach stage shared pre drive
   setplot const
   alter vhold$stage dc = $&low
   op
-  let out_shared = v(xsharedset.xclkgen.n1)
+  let out_shared = v(shared_n1)
   let out_pre = v(pre_n2)
   let out_drive = v(drv_ck)
   let low_error = out_$stage - target_$stage
@@ -153,7 +169,7 @@ foreach stage shared pre drive
     let mid = (low + high)/2
     alter vhold$stage dc = $&mid
     op
-    let out_shared = v(xsharedset.xclkgen.n1)
+    let out_shared = v(shared_n1)
     let out_pre = v(pre_n2)
     let out_drive = v(drv_ck)
     let error = out_$stage - target_$stage
@@ -186,8 +202,8 @@ wrdata noise_amp.txt onoise_spectrum
 
 alter vholdshared dc = $&hold_shared
 op
-let op_n1 = v(xsharedset.xclkgen.n1)
-noise v(xsharedset.xclkgen.n1) vholdshared dec 50 10meg 10g
+let op_n1 = v(shared_n1)
+noise v(shared_n1) vholdshared dec 50 10meg 10g
 setplot previous
 wrdata noise_n1.txt onoise_spectrum
 alter vholdshared dc = $&park

@@ -11,6 +11,7 @@ coqdiv8 output select, SEL 01, 10 and 11 in turn at 1.0 GHz, 600 mVpp
 vrf rf_source 0 sin(0 {vpk} {fin})
 
 .include $ROOT/bench/fixture.inc
+.include $ROOT/bench/mc_low.inc
 
 * SEL 01, THEN 10, THEN 11
 vsel0 sel0_source 0 pwl(0 {vdd} {t_div4} {vdd} {t_div4+100p} 0 {t_div8} 0 {t_div8+100p} {vdd})

@@ -1,4 +1,6 @@
 coqdiv8 selftest, 0.9 GHz at 600 mVpp, TEST high, REF_CLK 25 MHz, counter co-simulated
+* KLU, as in bench/fixture.inc
+.option klu
 .param fin=0.9g vpk=0.3 fref=25meg
 .param ttest=40n
 .param tstop='ttest+11/fref'
@@ -20,6 +22,7 @@ vrf rf_source 0 sin(0 {vpk} {fin})
 
 .include $ROOT/bench/macro.inc
 .include $ROOT/bench/sel00.inc
+.include $ROOT/bench/mc_low.inc
 
 * COUNTER CLOCK LOAD
 * The counter's ten CNT_CLK flip-flops are modelled by their clock pin capacitance.

@@ -3,5 +3,6 @@ coqdiv8 sensitivity, 0.9 GHz at 250 mVpp
 * Four output periods to settle, four to measure, and slack for the first edge.
 .param periods=10
 .include $ROOT/bench/chain.inc
+.include $ROOT/bench/mc_low.inc
 .include $ROOT/bench/ratio.inc
 .end

@@ -1,4 +1,6 @@
 coqdiv8 divider start-up from a supply ramp, 1.0 GHz at 600 mVpp, seeded noise
+* KLU, as in bench/fixture.inc
+.option klu
 .param fin=1g vpk=0.3
 
 * SUPPLY RAMP, 50 NS
@@ -14,6 +16,7 @@ vrf rf_source 0 sin(0 {vpk} {fin})
 
 .include $ROOT/bench/macro.inc
 .include $ROOT/bench/sel00.inc
+.include $ROOT/bench/mc_low.inc
 
 * LATCH NOISE
 * There is no .ic, so a noiseless run could keep each symmetric stage balanced.

@@ -204,8 +204,14 @@ table keeps each finding with the test or run that now covers it.
        stage 3 add about 0.2 mW at tt for the divide-by-8/9 mode, against 2.54 mW, and a taper
        of stages 2 and 3 cannot return it.
      - medium
-     - The power at tt is held at 2.8 mW, inside the specification's 3.0 mW.
-     - Project row power_budget at tt.
+     - The power at tt is held at 2.8 mW, inside the specification's 3.0 mW. With falling-edge
+       flops for the enables, ungated pointer flops and the first cut's sizes, the extracted
+       chain drew 2.87 mW with MC low and 2.89 mW with MC high. The enables became latches
+       transparent while their phase is low, the pointer's clock is gated by the step, the
+       dummy tap on ck4 went, every restorer has the output drive that the stage-2 clocks
+       need, and the main clock generator's equalisers are the smallest inverter.
+     - Project rows power_budget (MC low) and power_budget_9 (MC high) at tt, and the split by
+       block in doc/power_split.md (``make power_split``).
    * - R23
      - The noise floor at ss_hot was -150.55 dBc/Hz. A heavier CK and about 10 fF of drawn
        wiring on amp cost about 0.1 dB each, and the same wiring lowers the 0.9 GHz gain at
@@ -294,3 +300,37 @@ table keeps each finding with the test or run that now covers it.
      - Rows noise_floor, noise_floor_hot and noise_bias_offset, whose figures at tt, ss_cold and
        ss_hot are unchanged within 0.01 dB and 0.01 mV (README), and the crossing ff, -40 C,
        1.98 V, now measured.
+
+Selector cases
+--------------
+
+The cases that held when the plan for the divide-by-8/9 mode was read are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Case
+     - Covered by
+   * - Phase order of stage 2 (m2, q2, mb2, qb2, one input period apart)
+     - Rows divide_9 and core_divide_9: a wrong order steps backwards and gives 7, not 9.
+   * - Glitch-free rule (an early enable merges two pulses, a late one lengthens the low time)
+     - Rows modulus_toggle, modulus_toggle_shortest and modulus_toggle_longest, and the planted
+       fault enable_edge, whose enable latch is open while its phase is high and which
+       divide_9 catches.
+   * - Gray decode
+     - Row divide_9: every step passes through every pointer state within four output periods.
+   * - Pointer path within two input periods at ss_cold and 1.2 GHz
+     - ``make fmax9``, the divide-by-9 bench swept in input frequency at ss_cold and ss_hot
+       (doc/fmax9.md). With latches as enables the path has the phase's low time on top.
+   * - MC changing at any phase, from a flip-flop on DIV_OUT
+     - Row modulus_toggle.
+   * - Divide-by-8 duty with the new clock path of stage 3
+     - Rows duty_cycle and duty_cycle_mismatch, with MC low.
+   * - Stretched hold of stage 3 at 200 MHz and ff_hot
+     - Rows divide_9_hold at every corner and hold_margin_9 at ff_hot.
+   * - Reload of the enables from any power-up pattern
+     - Row divider_startup_9: the supply ramps with MC high and no initial condition in any
+       latch, flop or enable. This is one power-up pattern at each corner, the one that the
+       operating point at the start of the ramp gives, not every pattern.
+

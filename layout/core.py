@@ -11,7 +11,7 @@ CLOCK = {
     "pre": (6.3, 16.8, 6, 8),
     "pass": (6.3, 12.6, 6, 6),
     "drive": (10.5, 21.0, 10, 10),
-    "equal": (1.05, 2.1, 1, 1),
+    "equal": (0.42, 0.84, 1, 1),
 }
 
 LAYERS = {
@@ -77,8 +77,10 @@ def label(cell, layer, text, x, y):
     cell.shapes(L[layer + "_label"]).insert(db.DText(text, snap(x), snap(y)))
 
 
-def place(parent, child, x=0.0, y=0.0, mirror=False):
-    parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))))
+def place(parent, child, x=0.0, y=0.0, mirror=False, flip=False):
+    # mirror turns the child over about the y axis, flip about the x axis
+    turn = [[db.DTrans.R0, db.DTrans.M90], [db.DTrans.M0, db.DTrans.R180]][flip][mirror]
+    parent.insert(db.DCellInstArray(child.cell_index(), db.DTrans(turn, db.DVector(x, y))))
 
 
 # TRANSISTOR
@@ -134,12 +136,14 @@ def tap(cell, x1, x2, y):
         x += 0.36
 
 
-def row(cell, x1, x2, wn, wp, gap):
+def row(cell, x1, x2, wn, wp, gap, vss_tap=True):
     # Returns the y of the nmos diff, of the pmos diff, of the n-well tap and of the top of the vdd rail.
+    # Without vss_tap the row takes its substrate tie from the row whose vss rail it shares.
     y_n = 0.77
     y_p = snap(y_n + wn + gap)
     y_t = snap(y_p + wp + 0.29)
-    tap(cell, x1, x2, 0.07)
+    if vss_tap:
+        tap(cell, x1, x2, 0.07)
     tap(cell, x1, x2, y_t)
     rect(cell, "met1", x1, 0.0, x2, 0.55)
     rect(cell, "met1", x1, y_t - 0.07, x2, y_t + 0.48)
@@ -286,9 +290,11 @@ def stage(name, cell_latch):
 
 
 # RESTORER
-def restorer():
-    # The chain turns back in the lower row, so both outputs leave at the centre line.
-    cell = layout.create_cell("coqdiv8_restore")
+def restorer(drive=2):
+    # The chain turns back in the lower row, so both outputs leave at the centre line. drive is the nmos width of
+    # the last inverter in um, as in the schematic, drawn in drive fingers of 1 um.
+    suffix = "" if drive == 2 else f"_drive{drive}"
+    cell = layout.create_cell("coqdiv8_restore" + suffix)
 
     # INPUT PAIR AND FIRST INVERTER
     upper = layout.create_cell("coqdiv8_restore_upper")
@@ -306,16 +312,17 @@ def restorer():
     mcon(upper, pair_p[1], y_p + 0.21)
     hwire(upper, "met1", 0.99, pair_n[1] + 0.145, y_drain)
     vwire(upper, "met1", pair_n[1], y_drain - 0.15, y_p + 0.36, 0.23)
-    first, info = inverter("coqdiv8_restore_inv1", y_n, y_p, y_t, 0.42, 1, 0.84, 1)
+    first, info = inverter("coqdiv8_restore_inv1" + suffix, y_n, y_p, y_t, 0.42, 1, 0.84, 1)
     place(upper, first, 3.05)
     hwire(upper, "met1", pair_n[1], 3.2, y_cross)
     via(upper, 3.05 + info["out"], 1.45)
+    upper.name = "coqdiv8_restore_upper" + suffix
 
     # SECOND AND THIRD INVERTERS
-    lower = layout.create_cell("coqdiv8_restore_lower")
+    lower = layout.create_cell("coqdiv8_restore_lower" + suffix)
     y_n2, y_p2, y_t2, top2 = row(lower, 0, W, 1.0, 2.0, 0.8)
-    third, info3 = inverter("coqdiv8_restore_inv3", y_n2, y_p2, y_t2, 1.0, 2, 2.0, 2)
-    second, info2 = inverter("coqdiv8_restore_inv2", y_n2, y_p2, y_t2, 0.84, 1, 1.68, 1)
+    third, info3 = inverter("coqdiv8_restore_inv3" + suffix, y_n2, y_p2, y_t2, 1.0, drive, 2.0, drive)
+    second, info2 = inverter("coqdiv8_restore_inv2" + suffix, y_n2, y_p2, y_t2, 0.42 * drive, 1, 0.84 * drive, 1)
     place(lower, third, 2.5, mirror=True)
     place(lower, second, 3.55, mirror=True)
     hwire(lower, "met1", 2.35, 3.55 - info2["out"], info2["gate"])
@@ -344,7 +351,7 @@ def restorer():
         vwire(cell, "met2", x_drain, upper_y + y_drain - 0.16, upper_y + y + 0.16)
         vwire(cell, "met2", x_gate, upper_y + y_cross - 0.16, upper_y + y + 0.16)
     rails = dict(vss=[0.275, upper_y + 0.275], vdd=[y_t2 + 0.205, upper_y + y_t + 0.205])
-    return cell, dict(input=upper_y + y_in, output=info3["n_drain"], rails=rails)
+    return cell, dict(input=upper_y + y_in, output=info3["n_drain"], rails=rails, top=upper_y + y_t + 0.48)
 
 
 # CLOCK GENERATOR
@@ -428,9 +435,12 @@ def clock_generator(feed_y):
         x1, x2 = parts[first]["x"] + parts[first]["out"], parts[second]["x"] + 0.15
         hwire(cell, "met1", x1, x2, y + parts[second]["gate"])
         stubs[first] = (snap((x1 + x2) / 2), y + parts[second]["gate"])
+    # The narrow equaliser has its drain strap lower than the driver's, so the joining wire spans both and leaves
+    # no notch between them.
     for y, parts in ((y_a, parts_a), (y_c, parts_c)):
         drive, equal = parts["drive"], parts["equal"]
-        hwire(cell, "met1", drive["x"] + drive["out"], equal["x"] + equal["out"] + 0.145, y + drive["n_drain"])
+        rect(cell, "met1", drive["x"] + drive["out"], y + min(drive["n_drain"], equal["n_drain"]) - 0.13,
+             equal["x"] + equal["out"] + 0.145, y + max(drive["n_drain"], equal["n_drain"]) + 0.13)
 
     # EQUALISERS, EACH FED FROM THE OTHER PHASE
     drive_a, equal_a, drive_c, equal_c = parts_a["drive"], parts_a["equal"], parts_c["drive"], parts_c["equal"]
@@ -454,72 +464,364 @@ def clock_generator(feed_y):
     return cell, dict(right=right, ck=x_ck, ckb=x_ckb, n1=n1, stubs=stubs, rails=rails, amp=amp)
 
 
+# CLOCK GENERATOR OF STAGE 3
+# Totals (n, p) in um, each in one finger. Three rows to the right of restorer 3, whose outputs cross below
+# stage 3 to its clock lines.
+CLOCK3 = {"shared": (0.42, 0.84), "pre": (0.42, 1.12), "pass": (0.42, 0.84), "drive": (1.0, 2.0), "equal": (0.42, 0.84)}
+CLOCK3_ENDS = (-1.1, 5.1)
+CLOCK3_LAST = 2.55   # pre-driver, pass gate and shared inverter, one above the other so that n1 runs straight
+
+
+def gate_contact(cell, x_gate, cx, edge, sign):
+    # Poly contact at cx on a bar that leaves the finger at x_gate, beside the diff rather than over a column
+    def band(a, b):
+        return edge + sign * a, edge + sign * b
+
+    rect(cell, "poly", min(cx - 0.165, x_gate), band(0.13, 0.47)[0], max(cx + 0.165, x_gate + 0.15), band(0.13, 0.47)[1])
+    rect(cell, "licon", cx - 0.085, band(0.25, 0.42)[0], cx + 0.085, band(0.25, 0.42)[1])
+    rect(cell, "npc", cx - 0.185, band(0.15, 0.52)[0], cx + 0.185, band(0.15, 0.52)[1])
+    rect(cell, "li", cx - 0.175, band(0.25, 0.42)[0], cx + 0.175, band(0.25, 0.42)[1])
+    pad(cell, cx, edge + sign * 0.335)
+
+
+def small_pass(cell, x, y_n, y_p, y_t, wn, wp):
+    # One finger each, joined column by column on li. The nmos gate takes vdd from a contact left of the pair and
+    # the pmos gate takes vss from one on its right. Returns the columns, the left one first.
+    cols = mos(cell, x, y_n, wn, 1, reach={0: y_p + 0.2, 1: y_p + 0.2})
+    mos(cell, x, y_p, wp, 1, down=True)
+    for cx, edge, sign, rail in ((x - 0.35, y_n + wn, 1, y_t + 0.205), (x + 1.1, y_p, -1, 0.275)):
+        gate_contact(cell, x + 0.3, cx, edge, sign)
+        via(cell, cx, edge + sign * 0.335)
+        via(cell, cx, rail)
+        vwire(cell, "met2", cx, rail, edge + sign * 0.335)
+    return cols
+
+
+def clock3_row(name, last):
+    # Equaliser, driver turned over so that its gate faces the last device, and the pre-driver or the pass gate.
+    # Both outputs land on one wide strap, which leaves to the left.
+    cell = layout.create_cell(name)
+    y_n, y_p, y_t, _ = row(cell, *CLOCK3_ENDS, *CLOCK3["drive"], 0.8)
+
+    def part(kind):
+        return inverter(f"{name}_{kind}", y_n, y_p, y_t, CLOCK3[kind][0], 1, CLOCK3[kind][1], 1)
+
+    equal, info = part("equal")
+    place(cell, equal, 0.0)
+    place(cell, part("drive")[0], 1.8, mirror=True)
+    rect(cell, "met1", CLOCK3_ENDS[0], 0.85, 1.315, 1.4)
+    y_g = info["gate"]
+    if last == "pre":
+        place(cell, part("pre")[0], CLOCK3_LAST + 0.75, mirror=True)
+        hwire(cell, "met1", 1.65, CLOCK3_LAST + 0.265, y_g)
+        n1 = y_g
+    else:
+        cols = small_pass(cell, CLOCK3_LAST, y_n, y_p, y_t, *CLOCK3["pass"])
+        mcon(cell, cols[0], y_g)
+        hwire(cell, "met1", 1.65, cols[0] + 0.145, y_g)
+        mcon(cell, cols[1], 0.98)
+        n1 = 0.98
+    return cell, dict(gate=y_g, n1=n1, out=1.125, vss=0.275, vdd=y_t + 0.205, y_t=y_t)
+
+
+def clock_generator3(y_b):
+    # From the bottom: the shared row, the ck8 row turned over and the ck8b row from y_b, each sharing a rail with
+    # the next. The two outputs leave on either side of the vss rail that the driver rows share.
+    cell = layout.create_cell("coqdiv8_clkgen3")
+    row_b, info_b = clock3_row("coqdiv8_clkgen3_ck8b", "pre")
+    row_a, info_a = clock3_row("coqdiv8_clkgen3_ck8", "pass")
+    wn, wp = CLOCK3["shared"]
+    shared_row = layout.create_cell("coqdiv8_clkgen3_shared")
+    y_n, y_p, y_t, _ = row(shared_row, *CLOCK3_ENDS, wn, wp, 0.8)
+    shared, info_s = inverter("coqdiv8_clkgen3_shared_inv", y_n, y_p, y_t, wn, 1, wp, 1)
+    place(shared_row, shared, CLOCK3_LAST)
+    via(shared_row, CLOCK3_LAST + info_s["out"], info_s["n_drain"])
+
+    # ROWS
+    y_a = snap(y_b + 0.55)
+    y_s = snap(y_a - info_a["y_t"] - 0.41 - y_t)
+    place(cell, row_b, 0, y_b)
+    place(cell, row_a, 0, y_a, flip=True)
+    place(cell, shared_row, 0, y_s)
+
+    # N1 TO BOTH PATHS
+    n1 = CLOCK3_LAST + 0.6
+    for y in (y_s + info_s["n_drain"], y_a - info_a["n1"], y_b + info_b["n1"]):
+        via(cell, n1, y)
+    vwire(cell, "met2", n1, y_s + info_s["n_drain"], y_b + info_b["n1"])
+
+    # EQUALISERS, EACH FED FROM THE OTHER PHASE
+    for x, y_from, y_to in ((-0.3, y_a - info_a["out"], y_b + info_b["gate"]), (-0.8, y_b + info_b["out"], y_a - info_a["gate"])):
+        via(cell, x, y_from)
+        via(cell, x, y_to)
+        vwire(cell, "met2", x, y_from, y_to)
+        hwire(cell, "met1", x - 0.16, 0.15, y_to)
+
+    # SUPPLY STRAPS
+    # vdd joins the two vdd rails here, and vss runs down to the selector rows outside this cell.
+    vdd, vss = 4.35, 4.85
+    for y in (y_s + y_t + 0.205, y_b + info_b["vdd"]):
+        via(cell, vdd, y)
+    vwire(cell, "met2", vdd, y_s + y_t + 0.205, y_b + info_b["vdd"], 0.35)
+    for y in (y_s + 0.275, y_b + info_b["vss"]):
+        via(cell, vss, y)
+    return cell, dict(ck8=y_a - info_a["out"], ck8b=y_b + info_b["out"], left=CLOCK3_ENDS[0],
+                      sel=(CLOCK3_LAST + 0.15, y_s + info_s["gate"]), vdd=(vdd, y_b + info_b["vdd"]), vss=(vss, y_b + info_b["vss"]))
+
+
 # TAP INVERTERS
-def tap_row():
-    cell = layout.create_cell("coqdiv8_tap_row")
-    y_n, y_p, y_t, top = row(cell, -W, W, 0.42, 0.84, 0.8)
-    child, info = inverter("coqdiv8_tap_inv", y_n, y_p, y_t, 0.42, 1, 0.84, 1)
-    place(cell, child, CK_X - 0.15)
-    place(cell, child, 0.15 - CK_X, mirror=True)
-    return cell, dict(gate=info["gate"], out=CK_X - 0.15 + info["out"], n_drain=info["n_drain"], top=top, vdd=y_t + 0.205)
+def tap_rows():
+    # The tap inverter hangs on the minus side. The D2 row adds an equal dummy on the plus side, the D4 row
+    # has none.
+    cells = []
+    for name, sides in (("coqdiv8_tap_row", (1, -1)), ("coqdiv8_tap_row_d4", (-1,))):
+        cell = layout.create_cell(name)
+        y_n, y_p, y_t, top = row(cell, -W, W, 0.42, 0.84, 0.8, vss_tap=False)
+        if not cells:
+            child, info = inverter("coqdiv8_tap_inv", y_n, y_p, y_t, 0.42, 1, 0.84, 1)
+        for side in sides:
+            place(cell, child, side * (CK_X - 0.15), mirror=side < 0)
+        cells.append(cell)
+    return cells, dict(gate=info["gate"], out=CK_X - 0.15 + info["out"], n_drain=info["n_drain"], top=top, vdd=y_t + 0.205)
+
+
+# STANDARD CELLS
+# Kit cells of the phase selector in two rows below the restorers. Each pin is reached at one point on its li,
+# chosen clear of the cell's own met1 and of the other pins' stubs. The CLK pin of the clock gate is on met1
+# already, and its point is the kit's own contact.
+KIT = "sky130_fd_sc_hd__"
+PINS = {
+    "dlxtn_1": {"GATE_N": (0.2, 1.3), "D": (1.6, 1.1), "Q": (5.305, 2.0)},
+    "nand2_1": {"A": (1.11, 1.2), "B": (0.26, 1.19), "Y": (0.7, 1.9)},
+    "nand4_1": {"A": (2.095, 1.33), "B": (1.23, 1.16), "C": (0.7, 1.16), "D": (0.255, 1.16), "Y": (1.63, 2.0)},
+    "dfxbp_1": {"CLK": (0.265, 1.3), "D": (1.51, 0.95), "Q": (7.055, 2.0), "Q_N": (8.48, 2.0)},
+    "dfxtp_1": {"CLK": (0.265, 1.3), "D": (1.51, 0.95), "Q": (7.05, 2.0)},
+    "dlclkp_1": {"CLK": (0.23, 1.19), "GATE": (2.085, 0.75), "GCLK": (6.22, 2.0)},
+    "nor2_1": {"A": (1.12, 1.2), "B": (0.26, 1.2), "Y": (0.69, 1.58)},
+    "and2_1": {"A": (0.235, 1.5), "B": (1.165, 1.2), "X": (2.09, 1.2)},
+}
+
+# The upper row is turned over, so its VGND rail faces the restorers. None is a well tap. Each phase meets its
+# latch and its nand at the cells' common edge, placed under the phase's own line where the widths allow.
+# The clock gate and the nand4 sit at the right end of the lower row, under the line of sel.
+UPPER = [None, ("en3", "dlxtn_1", True), ("and3", "nand2_1", False), None, ("en2", "dlxtn_1", True),
+         ("and2", "nand2_1", False), ("en1", "dlxtn_1", True), ("and1", "nand2_1", False),
+         ("and0", "nand2_1", True), ("en0", "dlxtn_1", False), None]
+LOWER = [None, ("g0", "dfxbp_1", False), None, ("dec3", "nor2_1", False), ("dec2", "nor2_1", False),
+         ("dec1", "nor2_1", False), ("dec0", "nor2_1", False), None, ("g1", "dfxbp_1", True), None,
+         ("mc", "dfxtp_1", True), ("step", "and2_1", False), ("gate", "dlclkp_1", True), ("or", "nand4_1", False), None]
+
+# SELECTOR NETS
+# Tracks above the upper row take its own nets and the phases, which arrive from above. Tracks between the rows
+# take the rest, sel on the lowest so that its stubs stay short. A stub down from the upper row and a stub
+# up from the lower row that come within 0.4 um of each other need the upper row's track above the lower row's.
+UPPER_X, UPPER_Y = 8.6, -4.84    # left end and VGND rail of each row
+LOWER_X, LOWER_Y = 1.18, -15.04
+ABOVE = [-3.4, -3.86, -4.32]
+BETWEEN = [snap(-8.07 - 0.46 * i) for i in range(9)]
+TRACKS = {
+    "ck4mb": ABOVE[0], "ck4": ABOVE[0], "ck4m": ABOVE[0], "ck4b": ABOVE[1],
+    "en3": ABOVE[2], "en2": ABOVE[2], "en1": ABOVE[2], "en0": ABOVE[2],
+    "gsel": BETWEEN[0], "dec3": BETWEEN[1], "a3": BETWEEN[1], "g1n": BETWEEN[2], "a2": BETWEEN[2],
+    "g0": BETWEEN[3], "a1": BETWEEN[3], "g0n": BETWEEN[4], "dec0": BETWEEN[4], "dec2": BETWEEN[5], "a0": BETWEEN[5],
+    "d8b": BETWEEN[6], "dec1": BETWEEN[6], "d8": BETWEEN[7], "g1": BETWEEN[7],
+    "sel": BETWEEN[8], "step": BETWEEN[8], "mcq": BETWEEN[8],
+}
+SELECT_NETS = {
+    "ck4m": ["en0.GATE_N", "and0.B"], "ck4": ["en1.GATE_N", "and1.B"],
+    "ck4mb": ["en2.GATE_N", "and2.B"], "ck4b": ["en3.GATE_N", "and3.B"],
+    "en0": ["en0.Q", "and0.A"], "en1": ["en1.Q", "and1.A"], "en2": ["en2.Q", "and2.A"], "en3": ["en3.Q", "and3.A"],
+    "a0": ["and0.Y", "or.A"], "a1": ["and1.Y", "or.B"], "a2": ["and2.Y", "or.C"], "a3": ["and3.Y", "or.D"],
+    "dec0": ["dec0.Y", "en0.D"], "dec1": ["dec1.Y", "en1.D"], "dec2": ["dec2.Y", "en2.D"], "dec3": ["dec3.Y", "en3.D"],
+    "sel": ["or.Y", "gate.CLK"], "gsel": ["gate.GCLK", "g0.CLK", "g1.CLK"], "step": ["step.X", "gate.GATE"],
+    "g0": ["g0.Q", "dec0.B", "dec3.B", "g1.D"], "g0n": ["g0.Q_N", "dec1.B", "dec2.B"],
+    "g1": ["g1.Q", "dec0.A", "dec1.A"], "g1n": ["g1.Q_N", "dec2.A", "dec3.A", "g0.D"],
+    "mcq": ["mc.Q", "step.A"], "d8": ["mc.CLK"], "d8b": ["step.B"],
+}
+LABELLED = ("en0", "en1", "en2", "en3", "g0", "g1", "gsel", "step")
+
+kit = db.Layout()
+
+
+def kit_cell(name):
+    if not layout.has_cell(KIT + name):
+        if not kit.cells():
+            kit.read(os.path.expandvars("$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
+        layout.create_cell(KIT + name).copy_tree(kit.cell(KIT + name))
+    return layout.cell(KIT + name)
+
+
+def cell_row(top, x, y, flip, entries):
+    # Places the row from x with its VGND rail on y and returns, for each cell, a function from a point of the
+    # cell to the top cell.
+    found = {}
+    for entry in entries:
+        name, kind, mirror = entry or (None, "tapvpwrvgnd_1", False)
+        child = kit_cell(kind)
+        width = snap(child.dbbox_per_layer(layout.layer(81, 4)).width())
+        place(top, child, x + width * mirror, y, mirror=mirror, flip=flip)
+        if name:
+            found[name] = (kind, lambda px, py, x=x, mirror=mirror, width=width: (snap(x + (width - px if mirror else px)),
+                                                                                  snap(y - py if flip else y + py)))
+        x += width
+    return found, x
+
+
+def pin_pad(cell, x, y):
+    mcon(cell, x, y)
+    rect(cell, "met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def trunk(cell, y, pins, ends=()):
+    # A met1 track at y with a met2 stub down or up to each pin, and a via for each line that arrives at ends
+    xs = []
+    for x, y_pin in pins:
+        pin_pad(cell, x, y_pin)
+        vwire(cell, "met2", x, y_pin, y)
+        via(cell, x, y)
+        xs.append(x)
+    for x in ends:
+        via(cell, x, y)
+        xs.append(x)
+    hwire(cell, "met1", min(xs) - 0.16, max(xs) + 0.16, y)
 
 
 # TOP
 def build():
     top = layout.create_cell("coqdiv8_core")
-    # Feed tracks of each clock pair and of d8. A stage takes its pair above the track that its restorer drives,
+    # Feed tracks of the first two clock pairs. A stage takes its pair above the track that its restorer drives,
     # so the clock line and the restorer output that share an x never meet.
-    feeds = [(13.6, 13.2), (12.8, 12.4), (12.0, 11.6), (11.2, 10.8)]
+    feeds = [(13.6, 13.2), (12.8, 12.4)]
     clock, clock_info = clock_generator(13.4)
     place(top, clock)
     # Stage 1 runs at the input rate and has twice the fingers of stages 2 and 3.
     stage_cells = [stage("coqdiv8_stage1", latch("coqdiv8_latch1", latch_half("coqdiv8_latch1_half", 4)))]
     stage_cells += 2 * [stage("coqdiv8_stage", latch("coqdiv8_latch", latch_half("coqdiv8_latch_half", 2)))]
-    restore_cell, restore = restorer()
-    taps, taps_info = tap_row()
-    stage_y, tap_y = 13.9, 29.4 + 2 * RISE
+    restore_cell, restore = restorer(1)
+    tap_cells, taps_info = tap_rows()
+    stage_y, tap_y = 13.9, 0.55
     jog_y = 8.0
     centres = [snap(clock_info["right"] + 1.8 + W + 10.0 * k) for k in range(3)]
+    master_top = stage_y + MASTER_Y + 6.63 + RISE
+    tap_gate, tap_vdd = tap_y - taps_info["gate"], tap_y - taps_info["vdd"]
+    master_restore_y = snap(master_top + 0.17 + restore["top"])
+    phase_x = 4.35   # ck4m and ck4mb, outside the clock lines of stage 2
 
     for k, x in enumerate(centres):
         place(top, restore_cell, x, 0)
         place(top, stage_cells[k], x, stage_y)
-        if k:
-            place(top, taps, x, tap_y)
 
         # SLAVE OUTPUTS TO THE RESTORER
         for side in (1, -1):
             vwire(top, "met2", x + side * 0.75, restore["input"] - 0.16, stage_y + 0.9)
 
         # CLOCK PAIR
-        # The first stage has no tap row, so both of its lines stop at the master's clock bus.
-        line_top = tap_y + taps_info["gate"] + 0.16 if k else stage_y + MASTER_Y + CK_BUS + 0.16
-        for side, y in ((1, feeds[k][0]), (-1, feeds[k][1])):
-            vwire(top, "met2", x + side * CK_X, y - 0.16, line_top)
-            via(top, x + side * CK_X, y)
-            if k:
-                via(top, x + side * CK_X, tap_y + taps_info["gate"])
-        for side, y in ((1, feeds[k + 1][0]), (-1, feeds[k + 1][1])):
-            vwire(top, "met2", x + side * OUT_X, restore["output"] - 0.16, jog_y + 0.13)
-            hwire(top, "met2", x + side * OUT_X, x + side * CK_X, jog_y)
-            vwire(top, "met2", x + side * CK_X, jog_y - 0.13, y + 0.16)
-            via(top, x + side * CK_X, y)
-            if k < 2:
-                hwire(top, "met1", x + side * CK_X - 0.16, centres[k + 1] + side * CK_X + 0.16, y)
+        if k < 2:
+            for side, y in ((1, feeds[k][0]), (-1, feeds[k][1])):
+                vwire(top, "met2", x + side * CK_X, y - 0.16, stage_y + MASTER_Y + CK_BUS + 0.16)
+                via(top, x + side * CK_X, y)
+
+        # RESTORER OUTPUTS
+        # Restorer 1 feeds stage 2 above and the d2 tap and its dummy below. Restorers 2 and 3 feed the selector
+        # rows below, ck4b by way of the d4 tap. The tap rows hang from the restorer's vss rail.
+        if k < 2:
+            place(top, tap_cells[k], x, tap_y, flip=True)
+        for side in (1, -1):
+            out = x + side * OUT_X
+            if k == 0:
+                y = feeds[1][0 if side == 1 else 1]
+                vwire(top, "met2", out, restore["output"] - 0.16, jog_y + 0.13)
+                hwire(top, "met2", out, x + side * CK_X, jog_y)
+                vwire(top, "met2", x + side * CK_X, jog_y - 0.13, y + 0.16)
+                via(top, x + side * CK_X, y)
+                hwire(top, "met1", x + side * CK_X - 0.16, centres[1] + side * CK_X + 0.16, y)
+            if k == 0 or (k == 1 and side == -1):
+                vwire(top, "met2", out, tap_gate - 0.13, restore["output"] + 0.16)
+                hwire(top, "met2", out, x + side * CK_X, tap_gate)
+                via(top, x + side * CK_X, tap_gate)
+        if k > 0:
+            names = ("ck4", "ck4b") if k == 1 else ("d8", "d8b")
+            for side, net in zip((1, -1), names):
+                vwire(top, "met2", x + side * OUT_X, TRACKS[net], restore["output"] + 0.16)
 
         # SUPPLY STRAPS
         rails = {"vss": restore["rails"]["vss"] + [stage_y + 0.275, stage_y + MASTER_Y + 0.275],
                  "vdd": restore["rails"]["vdd"] + [stage_y + 6.37 + RISE, stage_y + MASTER_Y + 6.37 + RISE]}
-        if k:
-            rails["vss"].append(tap_y + 0.275)
-            rails["vdd"].append(tap_y + taps_info["vdd"])
+        height, bottom = master_top, 0
+        if k < 2:
+            rails["vdd"].append(tap_vdd)
+            bottom = tap_vdd - 0.2
+        if k == 1:
+            rails["vss"] += [master_restore_y - y for y in restore["rails"]["vss"]]
+            rails["vdd"] += [master_restore_y - y for y in restore["rails"]["vdd"]]
+            height = master_restore_y
         # vss runs on the centre line between the two phases, vdd on the column edges.
-        height = tap_y + taps_info["top"] if k else stage_y + MASTER_Y + 6.63 + RISE
-        straps = [("vss", x), ("vdd", x - W)] + ([("vdd", x + W)] if k == 2 else [])
-        for net, strap in straps:
-            vwire(top, "met2", strap, 0, height, 0.35)
+        straps = [("vss", x, 0), ("vdd", x - W, bottom)] + ([("vdd", x + W, 0)] if k == 2 else [])
+        for net, strap, low in straps:
+            vwire(top, "met2", strap, low, height, 0.35)
             for y in rails[net]:
                 via(top, strap, y)
+
+    # RESTORER OF STAGE 2'S MASTER
+    # Turned over above the master, so that the two vdd rails face each other and m2 and mb2 run straight up.
+    x = centres[1]
+    place(top, restore_cell, x, master_restore_y, flip=True)
+    rect(top, "nsdm", x - W - 0.13, master_top, x + W + 0.13, master_top + 0.2)
+    for side in (1, -1):
+        vwire(top, "met2", x + side * 0.75, stage_y + MASTER_Y + 5.2 + RISE, master_restore_y - restore["input"] + 0.16)
+        y = master_restore_y - restore["output"]
+        hwire(top, "met2", x + side * OUT_X, x + side * phase_x, y)
+        vwire(top, "met2", x + side * phase_x, TRACKS["ck4m" if side == 1 else "ck4mb"], y + 0.13)
+
+    # CLOCK GENERATOR OF STAGE 3
+    # Its outputs cross below stage 3 as the feeds of stages 1 and 2 do, so each phase reaches its latch through the
+    # stage's own via.
+    clock3, clock3_info = clock_generator3(12.0)
+    clock3_x = snap(centres[2] + W + 2.85)
+    place(top, clock3, clock3_x)
+    for side, net in ((1, "ck8"), (-1, "ck8b")):
+        y = clock3_info[net]
+        hwire(top, "met1", centres[2] + side * CK_X - 0.16, clock3_x + clock3_info["left"], y)
+        via(top, centres[2] + side * CK_X, y)
+        vwire(top, "met2", centres[2] + side * CK_X, y - 0.16, stage_y + (MASTER_Y if side == 1 else 0) + CK_BUS + 0.16)
+    _, vdd_y = clock3_info["vdd"]
+    hwire(top, "met1", centres[2] + W - 0.16, clock3_x + clock3_info["left"], vdd_y, 0.55)
+    via(top, centres[2] + W, vdd_y)
+    sel_x = snap(centres[2] + W + 1.3)
+    sel_y = clock3_info["sel"][1]
+    vwire(top, "met2", sel_x, TRACKS["sel"], sel_y)
+    via(top, sel_x, sel_y)
+    hwire(top, "met1", sel_x - 0.16, clock3_x + clock3_info["sel"][0], sel_y)
+    vss_x = clock3_x + clock3_info["vss"][0]
+    vwire(top, "met2", vss_x, UPPER_Y, clock3_info["vss"][1], 0.35)
+    via(top, vss_x, UPPER_Y)
+
+    # SELECTOR ROWS
+    upper, upper_end = cell_row(top, UPPER_X, UPPER_Y, True, UPPER)
+    lower, _ = cell_row(top, LOWER_X, LOWER_Y, False, LOWER)
+    cells = upper | lower
+
+    def at(name):
+        instance, pin = name.split(".")
+        kind, where = cells[instance]
+        return where(*PINS[kind][pin])
+
+    ends = {"ck4mb": [centres[1] - phase_x], "ck4b": [centres[1] - OUT_X], "ck4": [centres[1] + OUT_X],
+            "ck4m": [centres[1] + phase_x], "sel": [sel_x], "d8": [centres[2] + OUT_X], "d8b": [centres[2] - OUT_X]}
+    for net, pins in SELECT_NETS.items():
+        trunk(top, TRACKS[net], [at(pin) for pin in pins], ends.get(net, []))
+        if net in LABELLED:
+            label(top, "met1", net, at(pins[0])[0], TRACKS[net])
+    mc = at("mc.D")
+    pin_pad(top, *mc)
+    vwire(top, "met2", mc[0], LOWER_Y - 0.5, mc[1])
+
+    # SELECTOR SUPPLY
+    for y, start in ((UPPER_Y, UPPER_X), (UPPER_Y - 2.72, UPPER_X), (LOWER_Y + 2.72, LOWER_X), (LOWER_Y, LOWER_X)):
+        hwire(top, "met1", -1.6, start + 0.3, y, 0.48)
+    hwire(top, "met1", upper_end - 0.5, vss_x + 0.2, UPPER_Y, 0.48)
 
     # CLOCK GENERATOR TO THE FIRST STAGE
     # The ckb track runs on past its line to the far side, as far as the ck track, so the two phases
@@ -532,7 +834,7 @@ def build():
     left = centres[0] - W
     hwire(top, "met1", -1.8, left, 0.275, 0.55)
     hwire(top, "met1", -1.8, left, stage_y + MASTER_Y + 6.37 + RISE, 0.52)
-    for net, x, ys in (("vss", -0.9, [0.275]), ("vdd", -1.4, [stage_y + MASTER_Y + 6.37 + RISE])):
+    for net, x, ys in (("vss", -0.9, [0.275, UPPER_Y, LOWER_Y]), ("vdd", -1.4, [stage_y + MASTER_Y + 6.37 + RISE, UPPER_Y - 2.72, LOWER_Y + 2.72])):
         ys = sorted(ys + [y for name, y in clock_info["rails"] if name == net])
         ys = [y for i, y in enumerate(ys) if i == 0 or y - ys[i - 1] > 0.4]   # rails that touch share a via
         vwire(top, "met2", x, min(ys) - 0.2, max(ys) + 0.2, 0.35)
@@ -541,22 +843,29 @@ def build():
 
     # PORTS
     label(top, "met1", "amp", -2.0, clock_info["amp"][1])
+    label(top, "met2", "mc", mc[0], LOWER_Y - 0.4)
     label(top, "met2", "vss", -0.9, 2.0)
     label(top, "met2", "vdd", -1.4, 20.0)
-    label(top, "met1", "d2", centres[1] - taps_info["out"], tap_y + taps_info["n_drain"])
-    label(top, "met1", "d4", centres[2] - taps_info["out"], tap_y + taps_info["n_drain"])
-    label(top, "met2", "d8", centres[2] + CK_X, feeds[3][0] - 0.3)
+    label(top, "met1", "d2", centres[0] - taps_info["out"], tap_y - taps_info["n_drain"])
+    label(top, "met1", "d4", centres[1] - taps_info["out"], tap_y - taps_info["n_drain"])
+    label(top, "met2", "d8", centres[2] + OUT_X, -0.5)
 
     # PROBED NETS
-    names = [("ck", "ckb"), ("ck2", "ck2b"), ("ck4", "ck4b")]
     for k, x in enumerate(centres):
-        stage_name = f"xdiv{k + 1}"
-        label(top, "met2", names[k][0], x + CK_X, stage_y + 2.0)
-        label(top, "met2", names[k][1], x - CK_X, stage_y + 2.0)
         label(top, "met2", f"q{k + 1}", x + 0.75, stage_y + 3.0)
         label(top, "met2", f"qb{k + 1}", x - 0.75, stage_y + 3.0)
-        label(top, "met2", f"{stage_name}_m", x + 0.75, stage_y + MASTER_Y + 3.0)
-        label(top, "met2", f"{stage_name}_mb", x - 0.75, stage_y + MASTER_Y + 3.0)
+        label(top, "met2", f"m{k + 1}", x + 0.75, stage_y + MASTER_Y + 3.0)
+        label(top, "met2", f"mb{k + 1}", x - 0.75, stage_y + MASTER_Y + 3.0)
+    for k, (ck, ckb) in enumerate((("ck", "ckb"), ("ck2", "ck2b"))):
+        label(top, "met2", ck, centres[k] + CK_X, stage_y + 2.0)
+        label(top, "met2", ckb, centres[k] - CK_X, stage_y + 2.0)
+    label(top, "met2", "ck4", centres[1] + OUT_X, -2.0)
+    label(top, "met2", "ck4b", centres[1] - OUT_X, -2.0)
+    label(top, "met2", "ck4m", centres[1] + phase_x, 10.0)
+    label(top, "met2", "ck4mb", centres[1] - phase_x, 10.0)
+    label(top, "met2", "ck8", centres[2] + CK_X, stage_y + 2.0)
+    label(top, "met2", "ck8b", centres[2] - CK_X, stage_y + 2.0)
+    label(top, "met2", "sel", sel_x, 5.0)
     label(top, "met2", "xclkgen_n1", clock_info["n1"], 13.4)
     label(top, "met1", "xclkgen_n2", *clock_info["stubs"]["pre"])
     label(top, "met1", "xclkgen_n2b", *clock_info["stubs"]["pass"])

@@ -52,7 +52,7 @@ endef
 
 MODEL_FIGURES := fmax_model_ghz,fmax_dividing_ghz,fmax_failing_ghz,fmax_error_pct,restore_ps,handover_master_ps,handover_slave_ps,slew_ps
 
-.PHONY: fmax_supply model_schematic power low_frequency noise_split
+.PHONY: fmax_supply model_schematic power low_frequency noise_split fmax9 power_split
 
 fmax_supply:
 	$(call sweep,fmax_supply,model,tt$(comma)ss_cold$(comma)ss_hot$(comma)ff_hot,vdd=1.62$(comma)1.8$(comma)1.98,$(MODEL_FIGURES),\
@@ -80,6 +80,26 @@ noise_split:
 	$(call sweep,noise_split,noise,tt$(comma)ss_cold$(comma)ss_hot,,floor_dbc_hz$(comma)jitter_fs$(comma)sigma_amp_fs$(comma)sigma_shared_fs$(comma)sigma_pre_fs$(comma)sigma_drive_fs,\
 		The noise bench at the three noise corners with the clock generator loads from the extraction. Estimate from .noise of each stage at its switching point.)
 	@exit $$(cat $(RECORDS)/noise_split.status)
+
+# The divide-by-9 sweep runs past the highest frequency that divides, so signoff's status is not passed on.
+# records/sweep.py still refuses a point with no line in the output.
+fmax9:
+	$(call sweep,fmax9,div9,ss_cold$(comma)ss_hot,fin=1.0g$(comma)1.1g$(comma)1.2g$(comma)1.25g$(comma)1.3g$(comma)1.35g$(comma)1.4g$(comma)1.5g$(comma)1.6g,ratio$(comma)duty_pct,\
+		The divide-by-9 bench at the slow corners against input frequency$(comma) 600 mVpp$(comma) MC high$(comma) with the core from its extraction. A ratio other than 9 means the selector missed or added a step.)
+
+# Each core block on a supply of its own, in the chain bench (MC low) and the divide-by-9 bench (MC high)
+# at tt, over the windows of their own power measures. A flat extraction has no blocks, so the core is
+# simulated from its schematic.
+POWER_SPLIT_RUN := signoff sim signoff/coqdiv8.toml chain div9 --corner tt --samples 0 --schematic
+power_split:
+	@mkdir -p $(RECORDS) doc/records
+	$(PYTHON) records/sweep.py commit > $(RECORDS)/power_split.commit
+	$(POWER_SPLIT_RUN) -j 2 --out $(RECORDS)/power_split
+	$(PYTHON) records/power_split.py --spice-init $(RECORDS)/power_split/spice \
+		--run $(RECORDS)/power_split/spec/chain/tt --label "MC low" --window 40e-9,72e-9 \
+		--run $(RECORDS)/power_split/spec/div9/tt --label "MC high" --window 18e-9,54e-9 \
+		--command "make power_split" --markdown doc/power_split.md --csv doc/records/power_split.csv \
+		--commit $(RECORDS)/power_split.commit
 
 # DATASHEET PLOTS
 # Drawn from the committed tables in doc/records, so CI need not draw.

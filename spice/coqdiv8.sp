@@ -2,9 +2,9 @@
 .include coqdiv8_core.sp
 .include coqdiv8_outmux.sp
 
-.subckt coqdiv8 rf_in sel0 sel1 test div_out cnt_clk vdd vss
+.subckt coqdiv8 rf_in sel0 sel1 test mc div_out cnt_clk vdd vss
 xinamp rf_in amp vdd vss coqdiv8_inamp
-xcore amp d2 d4 d8 vdd vss coqdiv8_core
+xcore amp mc d2 d4 d8 vdd vss coqdiv8_core
 xmux d2 d4 d8 sel0 sel1 test div_out cnt_clk vdd vss coqdiv8_outmux
 
 * WIRES BETWEEN THE BLOCKS

@@ -27,7 +27,7 @@ xinv a y vdd vss coqdiv8_clkgen_inv wn=10.5 wp=21
 .ends coqdiv8_clkgen_drive
 
 .subckt coqdiv8_clkgen_equal a y vdd vss
-xinv a y vdd vss coqdiv8_clkgen_inv wn=1.05 wp=2.1  ; a tenth of the driver, trims skew without holding the edges back
+xinv a y vdd vss coqdiv8_clkgen_inv wn=0.42 wp=0.84  ; smallest, trims skew, and a larger one fights the driver on every edge
 .ends coqdiv8_clkgen_equal
 
 .subckt coqdiv8_clkgen amp ck ckb vdd vss

@@ -169,17 +169,17 @@ def test_missing_garbled_or_short_waveform_files_fail(tmp_path):
 
 # NET NAMES
 
-FLAT = """.subckt coqdiv8_core amp d2 d4 d8 vdd vss
-X0 xdiv1_m xdiv1_mb ck vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
+FLAT = """.subckt coqdiv8_core amp mc d2 d4 d8 vdd vss
+X0 m1 mb1 ck vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15
 X1 xrestore1_xn q1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X2 xrestore1_xp qb1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 X3 q2 qb2 ckb q3 qb3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends
 """
 
-SCHEMATIC = """.subckt coqdiv8_core amp d2 d4 d8 vdd vss
+SCHEMATIC = """.subckt coqdiv8_core amp mc d2 d4 d8 vdd vss
 xclkgen amp ck ckb vdd vss coqdiv8_clkgen
-xdiv1 ck ckb q1 qb1 vdd vss coqdiv8_div2
+xdiv1 ck ckb q1 qb1 m1 mb1 vdd vss coqdiv8_div2
 xrestore1 q1 qb1 ck2 ck2b vdd vss coqdiv8_restore
 .ends coqdiv8_core
 """
@@ -187,14 +187,14 @@ xrestore1 q1 qb1 ck2 ck2b vdd vss coqdiv8_restore
 
 def test_flat_names():
     nets = bench.core_nets(FLAT, "xdut.xcore")
-    assert nets["m1"] == "xdut.xcore.xdiv1_m"
+    assert nets["m1"] == "xdut.xcore.m1"
     assert nets["xn1"] == "xdut.xcore.xrestore1_xn"
     assert nets["ck"] == "xdut.xcore.ck"
 
 
 def test_schematic_names():
     nets = bench.core_nets(SCHEMATIC, "xdut.xcore")
-    assert nets["m1"] == "xdut.xcore.xdiv1.m"
+    assert nets["m1"] == "xdut.xcore.m1"
     assert nets["xp1"] == "xdut.xcore.xrestore1.xp"
 
 
@@ -204,7 +204,7 @@ def test_netlists_without_the_core_or_its_nets_fail():
     with pytest.raises(MeasureError):
         bench.core_nets(FLAT.replace("xrestore1_xn", "xrestore1_n9"), "xcore")
     with pytest.raises(MeasureError):
-        bench.core_nets(".subckt coqdiv8_core amp d2 d4 d8 vdd vss\nX0 a b c d nfet\n.ends\n", "xcore")
+        bench.core_nets(".subckt coqdiv8_core amp mc d2 d4 d8 vdd vss\nX0 a b c d nfet\n.ends\n", "xcore")
 
 
 # SEARCH
@@ -286,7 +286,7 @@ def test_fixture_is_spelled_out():
     lines = bench.expand(ROOT / "bench" / "fixture.inc")
     text = "\n".join(lines)
     assert "$ROOT" not in text
-    assert any(line.startswith("xdut rf_in sel0 sel1 test div_out") for line in lines)
+    assert any(line.startswith("xdut rf_in sel0 sel1 test mc div_out") for line in lines)
     assert ".ic v(xdut.xcore.q1)=0 v(xdut.xcore.qb1)={vdd}" in lines
     assert f".include {ROOT}/spice/coqdiv8.sp" in lines
 

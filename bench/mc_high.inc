@@ -1,0 +1,3 @@
+* MC HIGH, DIVIDE BY 9
+vmc mc_source 0 {vdd}
+rmc mc_source mc 1k

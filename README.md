@@ -1,11 +1,19 @@
 # coqdiv8
 
 coqdiv8 is a divide-by-8 prescaler hard macro for the frequency synthesizer of a sub-GHz ISM-band
-transceiver, on SKY130 with 1.8 V devices only. A VCO sine arrives through a 50 ohm source, is
-AC-coupled on chip and squared by a self-biased inverter amplifier. A two-phase clock generator
-drives three divide-by-2 stages of clock-powered latches, each followed by a restorer, and an
-output select brings the divide-by-2, 4 or 8 output to DIV_OUT. A SystemVerilog window counter
-checks the divide-by-8 output against a 25 MHz reference in test mode.
+transceiver, on SKY130 with 1.8 V devices only, with a divide-by-9 mode for fractional-N use. A
+VCO sine arrives through a 50 ohm source, is AC-coupled on chip and squared by a self-biased
+inverter amplifier. A two-phase clock generator drives three divide-by-2 stages of
+clock-powered latches, each followed by a restorer, and an output select brings the divide-by-2,
+4 or 8 output to DIV_OUT. A SystemVerilog window counter checks the divide-by-8 output against a
+25 MHz reference in test mode.
+
+With MC high the macro divides by 9. Stage 2's master and slave change state one input period
+apart, so its two restorers give four phases of the divide-by-4 signal. A phase selector of kit
+standard cells picks one of them as stage 3's clock, through a small copy of the clock
+generator, and once per output cycle with MC high it steps to the phase one input period later,
+which stretches that cycle to 9 input periods. Stage 1, the only block at the input rate, is
+the same in both modes.
 
 The latch follows the static divider of Plouchart et al., "A 0.123 mW 7.25 GHz Static Frequency
 Divider by 8 in a 120-nm SOI Technology" (ISLPED 2003), section 2. While its clock is high, two
@@ -15,15 +23,38 @@ and a small NFET cross-coupled pair holds the low node. Storage is dynamic, whic
 input frequency.
 
 ```
-            Cc (MIM)                      +------------------- core (drawn) --------------------+
-RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV2 ]-[RST]-> [ DIV2 ]-[RST]
-            |           |                    |                  D2 (CK2/CK2B)    D4 (CK4/CK4B)    D8
-            +---Rf------+                    +-----------------------------------------------------+
+            Cc (MIM)                      +------------------------------ core (drawn) ------------------------------+
+RF_IN --||--+--[ INV ]--+-- AMP --> [ CLKGEN ] CK/CKB --> [ DIV2 ]-[RST]-> [ DIV2 ]-[RST]--> ck4, ck4b -----+
+            |           |                    |                        |     |      +-[RST]--> ck4m, ck4mb --+
+            +---Rf------+                    |                        D2    |                               |
+                                             |                              D4     +------------------------+
+                                             |                                     v
+                                             |       MC --> [ SELECTOR ] --> sel --> [ CLKGEN3 ] --> [ DIV2 ]-[RST]--> D8
+                                             |                   ^  (pointer steps once per output cycle)        |
+                                             |                   +---------------- d8, d8b ---------------------+
+                                             +----------------------------------------------------------------------------+
                                                         D2, D4, D8 --> [ OUTMUX ] --> DIV_OUT
                                                 SEL[1:0], TEST ---------^     |
                                                                               +--> CNT_CLK = D8 & TEST
                                     REF_CLK, TEST, CNT_CLK --> [ COUNTER (SystemVerilog) ] --> PASS, COUNT[5:0]
 ```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| RF_IN | input | VCO input, AC-coupled on chip |
+| DIV_OUT | output | selected output, D8 with SEL 00 or 11 |
+| SEL0, SEL1 | input | output select: 01 gives D2, 10 gives D4, 00 and 11 give D8 |
+| TEST | input | enables CNT_CLK for the window counter |
+| MC | input | modulus control, high divides by 9 and low by 8, taken at each rise of the divide-by-8/9 output |
+| CNT_CLK | output | D8 gated by TEST, the clock of the window counter |
+| VDD, VSS | supply | 1.8 V and ground |
+
+MC is captured at each rising edge of the divide-by-8/9 output, and the output period that
+begins there lasts 9 input periods if MC was high. A flip-flop clocked by DIV_OUT, as a
+fractional-N modulator drives it, meets that timing (row modulus_toggle). The window counter's
+PASS is defined with MC low.
 
 ## Results
 

@@ -226,3 +226,51 @@ the rerun was still in its fifth sweep after 80 minutes and was stopped, so the 
 crossing were not measured. With the sweeps replaced by a bisection over operating points
 (Noise testbench slow on the extracted core, above) the crossing ran within its ordinary
 time-out and the noise rows there are measured (doc/crossings.md).
+
+## Power over its cap with the divide-by-8/9 blocks (tt)
+The first cut of the divide-by-8/9 mode used falling-edge flops (dfrtn_1) for the four enables,
+pointer flops clocked on every rise of the selector output through two mux2_1, restorers of full
+drive on stage 2's phases and a full-size clock generator for stage 3. On the schematic the power
+at tt rose from 2.32 to 2.45 mW, and after the first layout the extracted chain drew 2.87 mW with
+MC low and 2.89 mW with MC high (signoff sim chain and div9 at tt), against the 2.8 mW cap. About
+half of the rise was wiring: the kit cells' own wires, and about 11 fF each on ck4m and ck4mb,
+which run the height of the core from restorer 2m to the selector. A split by block
+(records/power_split.py) put the selector at 37 uW, the clock generator of stage 3 at 60 uW and
+each restorer on stage 2's phases at 31 to 34 uW. The fixes, each run on the schematic at tt:
+- enables as latches transparent while their phase is low, and the pointer clocked only when a
+  step is asked for, through a clock gate: the selector fell to 27 uW with MC low;
+- restorers 2, 2m and 3, which now feed gates only, at half the output drive, and restorer 1 too,
+  since stage 2 still divides at 1.5 GHz at both slow corners: 30 uW less on restorer 1;
+- the dummy tap inverter on ck4 removed, since ck4 no longer clocks stage 3;
+- the main clock generator's equalisers at the smallest inverter (0.42/0.84 um) instead of a tenth
+  of the driver: 43 uW less, because the larger pair fought the drivers on every edge. With all
+  of these the schematic's noise floor at ss_hot read -151.81 dBc/Hz, against -151.34 for the
+  divide-by-8 core's schematic, and the chain still divided at 1.5 GHz at ss_cold and ss_hot.
+
+## Simulation time tripled by the selector's standard cells (every bench)
+With the selector's 262 kit-cell transistors the extracted core held 514 devices against 258,
+and a duty run at tt took 36 s instead of 12 s with the same time points and iterations: the
+device load time grew faster than the device count (a chain of 300, 600 and 1200 inverter
+transistors took 4.5, 19 and 44 s to load in the same run length). KLU took the duty run to
+20 s with the duty within 0.003 %, so every transient bench of the chain and the core now sets
+`.option klu`; the noise bench keeps the default solver, because KLU breaks .noise. The noise
+bench's held shared stage had a whole second core as its load, selector included; it now has
+the clock generator, stage 1 and restorer 1 with the extracted wires, which is all its output
+sees, and a schematic run at ss_hot took 68 s instead of 161 s.
+
+## Held stages of the noise bench one size off (noise bench)
+The pre-driver and driver sets of the noise bench loaded their outputs with a stage 1 of two
+fingers, while stage 1 has four, and with a restorer of the old output drive. They now use
+fingers=4 and drive=1 like the core.
+
+## Power measure with a measured window (div9 bench)
+The first divide-by-9 bench integrated the supply current from=t_first to=t_last, two measure
+results, and ngspice stopped with "Undefined parameter [t_first]". The window is now fixed,
+36 input periods from the settling time, which spans four whole output periods at any phase
+once the ratio is 9.
+
+## Stage 3 clock fed at the bus ends (layout)
+The first layout of the core with the divide-by-8/9 blocks brought ck8 and ck8b to the ends of
+stage 3's clock buses. The planted fault slave_clock moves the slave's clock via, and its
+faulted layout then failed LVS instead of failing a row. Stage 3 now takes its clocks through
+its own vias, as stages 1 and 2 do, and the faulted layout matches the faulted schematic.
