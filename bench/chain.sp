@@ -2,6 +2,7 @@ coqdiv8 chain, 1.0 GHz at 600 mVpp, TEST low, SEL 00
 .param fin=1g vpk=0.3
 * Four output periods to settle, four to measure, and slack for the first edge.
 .param periods=10
+.param step_cap=20p step_share=0.02
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_low.inc
 .include $ROOT/bench/ratio.inc

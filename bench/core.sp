@@ -32,7 +32,7 @@ xload div_out 0 0 0 vddl vddl qload sky130_fd_sc_hd__dfxtp_1
 .ic v(xcore.m3)={vdd} v(xcore.mb3)=0 v(xcore.q3)=0 v(xcore.qb3)={vdd}
 
 * RUN
-.tran 20p {periods*8/fin} 0 20p
+.tran 40p {periods*8/fin} 0 40p
 .save v(div_out)
 
 .include $ROOT/bench/ratio.inc

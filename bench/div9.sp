@@ -5,6 +5,7 @@ coqdiv8 divide by 9, 1.0 GHz at 600 mVpp, MC high
 * so the output periods are 9 from the second one on. Two periods settle, four
 * are measured, and one holds the last crossings.
 .param periods=9
+.param step_cap=20p step_share=0.02
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_high.inc
 

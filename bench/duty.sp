@@ -5,6 +5,7 @@ coqdiv8 output duty cycle, 0.9 GHz at 600 mVpp
 * the later ones within the scatter of the time step. One period settles, five
 * hold the crossings and one is spare.
 .param periods=7
+.param step_cap=20p step_share=0.02
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_low.inc
 

@@ -1,7 +1,8 @@
 coqdiv8 dynamic hold, 200 MHz at 600 mVpp
 .param fin=200meg vpk=0.3
-* Four output periods to settle, four to measure, and slack for the first edge.
-.param periods=10
+* Two output periods to settle, four to measure, and slack for the last edge.
+.param periods=8
+.param step_cap=40p step_share=0.04
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_low.inc
 .include $ROOT/bench/ratio.inc

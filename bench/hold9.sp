@@ -3,6 +3,7 @@ coqdiv8 dynamic hold over the stretched cycle, 200 MHz at 600 mVpp, MC high
 * 52 input periods. The first output period settles, the next four are
 * measured, and the rest holds the last crossing.
 .param periods=6.5
+.param step_cap=40p step_share=0.04
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_high.inc
 .save v(xdut.xcore.ck8b) v(xdut.xcore.q3) v(xdut.xcore.qb3)

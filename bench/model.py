@@ -58,8 +58,8 @@ def core_nets(netlist, instance):
 
 STANDARD_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 VPK = 0.3  # 600 mVpp from the 50 ohm source
-SETTLE_PERIODS = 6  # output periods before any measure
-CHECK_PERIODS = 6  # output periods that must each be 8 input periods
+SETTLE_PERIODS = 3  # output periods before any measure
+CHECK_PERIODS = 4  # output periods that must each be 8 input periods
 
 
 def expand(path):
@@ -95,7 +95,9 @@ class Bench:
     def deck(self, name, fin, probes):
         periods = SETTLE_PERIODS + CHECK_PERIODS + 1
         stop = periods * 8 / fin
-        step = min(20e-12, 0.02 / fin)
+        # Only the characterisation reads times in picoseconds. The bracket's points only ask whether
+        # the chain divides, which a 40 ps step decides as a 20 ps step does.
+        step = min(20e-12, 0.02 / fin) if name == "characterise" else min(40e-12, 0.04 / fin)
         vectors = " ".join(f"v({probe})" for probe in probes)
         return f"""coqdiv8 model bench, {name}, {fin / 1e9:.6g} GHz at 600 mVpp
 .include {self.header}

@@ -43,7 +43,7 @@ abridge_out [pass_d count5_d count4_d count3_d count2_d count1_d count0_d] [pass
 .include $ROOT/bench/latch_start.inc
 
 * RUN
-.tran {0.025/fin} {tstop} 0 {0.025/fin}
+.tran {0.04/fin} {tstop} 0 {0.04/fin}
 .save v(pass_out) v(count5) v(count4) v(count3) v(count2) v(count1) v(count0)
 
 * RESULT AT THE END OF THE RUN

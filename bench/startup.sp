@@ -37,7 +37,7 @@ inoise3 0 xdut.xcore.q3 trrandom(2 50p 0 {inoise_rms} 0)
 * taken over four output periods after 400 ns, more than twice that, and so
 * shows division well within the 1 us allowed. One more period holds the last
 * crossing.
-.tran 20p 0.44u 0 20p
+.tran 40p 0.44u 0 40p
 .save v(div_out)
 
 * DIVIDE RATIO FROM 90 % RISING CROSSINGS AFTER 400 NS

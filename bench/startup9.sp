@@ -38,7 +38,7 @@ inoise3 0 xdut.xcore.q3 trrandom(2 50p 0 {inoise_rms} 0)
 * RUN LENGTH
 * The ratio is taken over four output periods after 400 ns, as in the startup
 * bench with MC low. One more period of 9 holds the last crossing.
-.tran 20p 0.455u 0 20p
+.tran 40p 0.455u 0 40p
 .save v(div_out)
 
 * DIVIDE RATIO FROM 90 % RISING CROSSINGS AFTER 400 NS

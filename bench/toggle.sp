@@ -2,6 +2,7 @@ coqdiv8 modulus toggled every output cycle, 1.0 GHz at 600 mVpp
 .param fin=1g vpk=0.3
 * 100 input periods: three output periods settle and seven are measured.
 .param periods=12.5
+.param step_cap=40p step_share=0.04
 .include $ROOT/bench/chain.inc
 
 * MC FROM A FLIP-FLOP ON DIV_OUT

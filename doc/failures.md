@@ -274,3 +274,13 @@ The first layout of the core with the divide-by-8/9 blocks brought ck8 and ck8b 
 stage 3's clock buses. The planted fault slave_clock moves the slave's clock via, and its
 faulted layout then failed LVS instead of failing a row. Stage 3 now takes its clocks through
 its own vias, as stages 1 and 2 do, and the faulted layout matches the faulted schematic.
+
+## Divide-by-9 periods uneven on the extracted core (every corner)
+With MC toggled by a flip-flop on DIV_OUT, the schematic gave periods of 8 and 9 input periods
+within 0.015, but the first drawn core (clean-clone CI of 177e598) gave 9-periods of 9.042, 8.997,
+8.964 and 8.997 at ff_hot and up to 9.099 at ss_cold, outside the 0.05 that modulus_toggle
+allows, while every 8-period was within 0.005. A step moves the selected phase from one path to
+the next, so each 9-period carries the difference of two of the four paths from stage 2 to sel.
+Those paths were unequal in the layout: ck4m and ck4mb ran the height of the core from restorer
+2m to the selector with 8.8 and 9.8 fF of wire against 3.1 and 5.3 fF on ck4 and ck4b, and the
+nand2 outputs a2 and a3 carried 7.2 and 8.2 fF, more than a0 and a1.
