@@ -17,7 +17,8 @@ CLOCK = {
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
-    "met2": (69, 20), "lvtn": (125, 44), "met1_label": (68, 5), "met2_label": (69, 5),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "lvtn": (125, 44), "met1_label": (68, 5),
+    "met2_label": (69, 5),
 }
 
 W = 5.0         # half width of a stage column
@@ -71,6 +72,12 @@ def via(cell, x, y):
     rect(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
     rect(cell, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
     rect(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def via2(cell, x, y):
+    rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
+    rect(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
 
 
 def label(cell, layer, text, x, y):
@@ -601,32 +608,36 @@ PINS = {
     "and2_1": {"A": (0.235, 1.5), "B": (1.165, 1.2), "X": (2.09, 1.2)},
 }
 
-# The upper row is turned over, so its VGND rail faces the restorers. None is a well tap. Each phase meets its
-# latch and its nand at the cells' common edge, placed under the phase's own line where the widths allow.
-# The clock gate and the nand4 sit at the right end of the lower row, under the line of sel.
-UPPER = [None, ("en3", "dlxtn_1", True), ("and3", "nand2_1", False), None, ("en2", "dlxtn_1", True),
-         ("and2", "nand2_1", False), ("en1", "dlxtn_1", True), ("and1", "nand2_1", False),
-         ("and0", "nand2_1", True), ("en0", "dlxtn_1", False), None]
+# The upper row is turned over, so its VGND rail faces the restorers. None is a well tap. The four nands and the
+# nand4 sit together in the middle of the upper row, so a0 to a3 are short and alike. Each phase reaches its nand
+# there and its latch on either side.
+UPPER = [None, ("en3", "dlxtn_1", True), ("en2", "dlxtn_1", True), None, ("and3", "nand2_1", False),
+         ("and2", "nand2_1", False), ("or", "nand4_1", False), ("and1", "nand2_1", True),
+         ("and0", "nand2_1", True), ("en0", "dlxtn_1", False), ("en1", "dlxtn_1", False), None]
 LOWER = [None, ("g0", "dfxbp_1", False), None, ("dec3", "nor2_1", False), ("dec2", "nor2_1", False),
          ("dec1", "nor2_1", False), ("dec0", "nor2_1", False), None, ("g1", "dfxbp_1", True), None,
-         ("mc", "dfxtp_1", True), ("step", "and2_1", False), ("gate", "dlclkp_1", True), ("or", "nand4_1", False), None]
+         ("mc", "dfxtp_1", True), ("step", "and2_1", False), ("gate", "dlclkp_1", True), None]
 
 # SELECTOR NETS
 # Tracks above the upper row take its own nets and the phases, which arrive from above. Tracks between the rows
-# take the rest, sel on the lowest so that its stubs stay short. A stub down from the upper row and a stub
-# up from the lower row that come within 0.4 um of each other need the upper row's track above the lower row's.
-UPPER_X, UPPER_Y = 8.6, -4.84    # left end and VGND rail of each row
-LOWER_X, LOWER_Y = 1.18, -15.04
-ABOVE = [-3.4, -3.86, -4.32]
-BETWEEN = [snap(-8.07 - 0.46 * i) for i in range(9)]
+# take the rest. A stub down from the upper row and a stub up from the lower row that come within 0.4 um of
+# each other need the upper row's track above the lower row's.
+UPPER_X, UPPER_Y = 11.3, -5.76    # left end and VGND rail of each row
+LOWER_X, LOWER_Y = 1.18, -15.96
+ABOVE = [snap(-3.4 - 0.46 * i) for i in range(5)]
+BETWEEN = [snap(-8.99 - 0.46 * i) for i in range(9)]
 TRACKS = {
-    "ck4mb": ABOVE[0], "ck4": ABOVE[0], "ck4m": ABOVE[0], "ck4b": ABOVE[1],
-    "en3": ABOVE[2], "en2": ABOVE[2], "en1": ABOVE[2], "en0": ABOVE[2],
-    "gsel": BETWEEN[0], "dec3": BETWEEN[1], "a3": BETWEEN[1], "g1n": BETWEEN[2], "a2": BETWEEN[2],
-    "g0": BETWEEN[3], "a1": BETWEEN[3], "g0n": BETWEEN[4], "dec0": BETWEEN[4], "dec2": BETWEEN[5], "a0": BETWEEN[5],
-    "d8b": BETWEEN[6], "dec1": BETWEEN[6], "d8": BETWEEN[7], "g1": BETWEEN[7],
-    "sel": BETWEEN[8], "step": BETWEEN[8], "mcq": BETWEEN[8],
+    "ck4b": ABOVE[0], "ck4mb": ABOVE[1], "ck4m": ABOVE[1], "ck4": ABOVE[2],
+    "en2": ABOVE[3], "en0": ABOVE[3], "en3": ABOVE[4], "en1": ABOVE[4],
+    "g1n": BETWEEN[0], "a3": BETWEEN[0], "a1": BETWEEN[0], "dec3": BETWEEN[1], "a2": BETWEEN[1], "a0": BETWEEN[1],
+    "gsel": BETWEEN[2], "g0": BETWEEN[3], "d8b": BETWEEN[3], "g0n": BETWEEN[4], "dec0": BETWEEN[4],
+    "dec2": BETWEEN[5], "sel": BETWEEN[5], "dec1": BETWEEN[6], "d8": BETWEEN[7], "g1": BETWEEN[7],
+    "step": BETWEEN[8], "mcq": BETWEEN[8],
 }
+# ck4 and ck4b carry less wire than the phases from the top of column 1, the b phases fall later out of their
+# restorers, and the nand4 is slower from its C and D inputs. a0, a1 and a3 therefore run on along their tracks
+# to the x given here, so that each step of the selector adds one input period at every corner.
+TRIMS = {"a0": 44.3, "a1": 44.3, "a3": 17.55}
 SELECT_NETS = {
     "ck4m": ["en0.GATE_N", "and0.B"], "ck4": ["en1.GATE_N", "and1.B"],
     "ck4mb": ["en2.GATE_N", "and2.B"], "ck4b": ["en3.GATE_N", "and3.B"],
@@ -773,7 +784,10 @@ def build():
         vwire(top, "met2", x + side * 0.75, stage_y + MASTER_Y + 5.2 + RISE, master_restore_y - restore["input"] + 0.16)
         y = master_restore_y - restore["output"]
         hwire(top, "met2", x + side * OUT_X, x + side * phase_x, y)
-        vwire(top, "met2", x + side * phase_x, TRACKS["ck4m" if side == 1 else "ck4mb"], y + 0.13)
+        # ck4m and ck4mb come down on met3, which keeps them off stage 2's clock lines and vdd strap.
+        via2(top, x + side * phase_x, y)
+        vwire(top, "met3", x + side * phase_x, TRACKS["ck4m" if side == 1 else "ck4mb"], y, 0.3)
+        via2(top, x + side * phase_x, TRACKS["ck4m" if side == 1 else "ck4mb"])
 
     # CLOCK GENERATOR OF STAGE 3
     # Its outputs cross below stage 3 as the feeds of stages 1 and 2 do, so each phase reaches its latch through the
@@ -814,6 +828,12 @@ def build():
         trunk(top, TRACKS[net], [at(pin) for pin in pins], ends.get(net, []))
         if net in LABELLED:
             label(top, "met1", net, at(pins[0])[0], TRACKS[net])
+
+    # TRIMS
+    for net, x in TRIMS.items():
+        xs = [at(pin)[0] for pin in SELECT_NETS[net]]
+        hwire(top, "met1", x, min(xs) if x < min(xs) else max(xs), TRACKS[net])
+
     mc = at("mc.D")
     pin_pad(top, *mc)
     vwire(top, "met2", mc[0], LOWER_Y - 0.5, mc[1])
@@ -861,8 +881,9 @@ def build():
         label(top, "met2", ckb, centres[k] - CK_X, stage_y + 2.0)
     label(top, "met2", "ck4", centres[1] + OUT_X, -2.0)
     label(top, "met2", "ck4b", centres[1] - OUT_X, -2.0)
-    label(top, "met2", "ck4m", centres[1] + phase_x, 10.0)
-    label(top, "met2", "ck4mb", centres[1] - phase_x, 10.0)
+    phase_y = master_restore_y - restore["output"]
+    label(top, "met2", "ck4m", centres[1] + (OUT_X + phase_x) / 2, phase_y)
+    label(top, "met2", "ck4mb", centres[1] - (OUT_X + phase_x) / 2, phase_y)
     label(top, "met2", "ck8", centres[2] + CK_X, stage_y + 2.0)
     label(top, "met2", "ck8b", centres[2] - CK_X, stage_y + 2.0)
     label(top, "met2", "sel", sel_x, 5.0)
