@@ -58,31 +58,30 @@ PASS is defined with MC low.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit fb35632 named at the end of this
-section. The circuits and the model's constant are those of commit 8767c8d, and only the noise,
-startup and duty benches changed after it (CI time, below). Every chain-level figure
-simulates the core from its extraction (capacitance only) and the amplifier and output select
-from their schematics, with estimated wires between the blocks. doc/datasheet.md presents the
-same figures for the engineer who integrates the macro.
+The figures below come from the clean-clone CI run of commit 27474e8 named at the end of this
+section. Every chain-level figure simulates the core from its extraction (capacitance only) and
+the amplifier and output select from their schematics, with estimated wires between the blocks.
+MC is tied low in every bench of the specification's rows and high or driven only where a row
+names it. doc/datasheet.md presents the same figures for the engineer who integrates the macro.
 
 | row | bench | limit | tt | ss_cold | ss_hot | ff_hot | status |
 |---|---|---|---|---|---|---|---|
-| function_tt, divide by 8 at 1.0 GHz, 600 mVpp | chain | 7.99 to 8.01 | 8.0006 | | | | met, extracted core |
-| divide_1g0, the same at every corner | chain | 7.99 to 8.01 | 8.0006 | 8.0007 | 8.0003 | 8.0005 | met, extracted core |
-| core_divide_1g0, the core alone (own configuration) | core | 7.99 to 8.01 | 8.0000 | 8.0000 | 8.0000 | 8.0000 | met, extracted core |
-| divide_1g2 (own row), 1.2 GHz, 600 mVpp | margin | 7.99 to 8.01 | 8.0004 | 8.0008 | 8.0002 | 8.0003 | met, extracted core |
-| divide_1g2_mismatch (own row), 10 samples | margin | 7.99 to 8.01 | | 8.0005 to 8.0012 | 8.0002 to 8.0002 | | met, extracted core |
-| fmax_margin (own row), highest input frequency seen dividing in the model bench's search | model | 1.5 GHz | 2.606 GHz | 1.608 GHz | 1.638 GHz | 3.657 GHz | met, extracted core |
-| divide_0g9_250mv | sens | 7.99 to 8.01 | 8.0007 | 8.0006 | 8.0005 | 8.0002 | met, extracted core |
-| divide_200m_hold | hold | 7.99 to 8.01 | 8.0003 | 8.0001 | 8.0003 | 8.0002 | met, extracted core |
-| hold_margin (own row), stage 3 in hold at 200 MHz | hold | 250 mV at ff_hot | (668 mV) | (866 mV) | (620 mV) | 489 mV | met, extracted core |
-| duty_cycle | duty | 45 to 55 % | 49.66 % | 50.87 % | 49.22 % | 49.30 % | met, extracted core |
-| duty_cycle_mismatch, 10 samples | duty | 45 to 55 % | 49.39 to 50.00 % | 50.22 to 51.56 % | | 49.14 to 49.53 % | met, extracted core |
-| power at 1.0 GHz, TEST low | chain | 3.0 mW at tt | 2.68 mW | (1.54 mW) | (1.82 mW) | (6.87 mW) | met, extracted core |
-| power_budget (own row), the same figure | chain | 2.8 mW at tt | 2.68 mW | | | | met, extracted core |
-| noise_floor, estimate from .noise | noise | -150 dBc/Hz | -154.73 | -152.87 | -150.45 | | met, extracted core |
-| noise_floor_hot (own row), the same figure | noise | -150.3 dBc/Hz at ss_hot | | | -150.45 | | met by 0.15 dB, extracted core |
-| noise_bias_offset (own row) | noise | 50 mV | 0.56 mV | 3.1 mV | 4.7 mV | | met, extracted core |
+| function_tt, divide by 8 at 1.0 GHz, 600 mVpp | chain | 7.99 to 8.01 | 8.0009 | | | | met, extracted core |
+| divide_1g0, the same at every corner | chain | 7.99 to 8.01 | 8.0009 | 8.0013 | 8.0004 | 8.0005 | met, extracted core |
+| core_divide_1g0, the core alone, MC low (own configuration) | core | 7.99 to 8.01 | 8.0000 | 8.0000 | 8.0000 | 8.0000 | met, extracted core |
+| divide_1g2 (own row), 1.2 GHz, 600 mVpp | margin | 7.99 to 8.01 | 8.0003 | 7.9996 | 8.0002 | 8.0000 | met, extracted core |
+| divide_1g2_mismatch (own row), 10 samples | margin | 7.99 to 8.01 | | 7.9974 to 8.0050 | 8.0001 to 8.0007 | | met, extracted core |
+| fmax_margin (own row), highest input frequency seen dividing in the model bench's search | model | 1.5 GHz | 2.610 GHz | 1.637 GHz | 1.633 GHz | 3.641 GHz | met, extracted core |
+| divide_0g9_250mv | sens | 7.99 to 8.01 | 7.9999 | 7.9995 | 8.0006 | 8.0000 | met, extracted core |
+| divide_200m_hold | hold | 7.99 to 8.01 | 8.0007 | 8.0009 | 8.0005 | 8.0007 | met, extracted core |
+| hold_margin (own row), stage 3 in hold at 200 MHz | hold | 250 mV at ff_hot | (670 mV) | (866 mV) | (623 mV) | 489 mV | met, extracted core |
+| duty_cycle | duty | 45 to 55 % | 49.47 % | 50.44 % | 48.91 % | 49.16 % | met, extracted core |
+| duty_cycle_mismatch, 10 samples | duty | 45 to 55 % | 49.10 to 49.72 % | 49.72 to 50.89 % | | 48.94 to 49.33 % | met, extracted core |
+| power at 1.0 GHz, TEST low, MC low | chain | 3.0 mW at tt | 2.76 mW | (1.60 mW) | (1.89 mW) | (6.97 mW) | met, extracted core |
+| power_budget (own row), the same figure | chain | 2.8 mW at tt | 2.76 mW | | | | met, extracted core |
+| noise_floor, estimate from .noise | noise | -150 dBc/Hz | -155.15 | -153.19 | -151.26 | | met, extracted core |
+| noise_floor_hot (own row), the same figure | noise | -150.3 dBc/Hz at ss_hot | | | -151.26 | | met by 0.96 dB, extracted core |
+| noise_bias_offset (own row) | noise | 50 mV | 0.28 mV | 3.1 mV | 4.7 mV | | met, extracted core |
 | test_count, counter co-simulated | selftest | 17 to 19 | 18 | | | | met, extracted core |
 | test_known_outputs (own row) | selftest | 0 | 0 | | | | met, extracted core |
 | highpass_corner | inamp_ac | 20 MHz | 9.82 MHz | 14.12 MHz | 10.07 MHz | 5.06 MHz | met, schematic amplifier |
@@ -90,38 +89,51 @@ same figures for the engineer who integrates the macro.
 | gain at 0.9 GHz (printed) | inamp_ac | | 9.84 | 4.09 | 11.42 | 6.86 | schematic amplifier, extracted core as load |
 | inamp_stability, phase margin | inamp_loop | 45 deg | 95.2 deg | 91.0 deg | 93.5 deg | 97.9 deg | met, schematic amplifier |
 | inamp_startup, bias within 10 mV | inamp_start | 1000 ns | 92 ns | 50 ns | 122 ns | 172 ns | met, schematic amplifier |
-| model_fmax, the model's error against the transistors | model | 10 % | 1.27 % | 3.62 % | 3.90 % | 3.90 % | met, model against extracted core |
-| fmax of the model (printed) | model | | 2.673 GHz | 1.568 GHz | 1.724 GHz | 3.849 GHz | model |
-| fmax of the transistors, middle of the last bracket (printed) | model | | 2.639 GHz | 1.627 GHz | 1.659 GHz | 3.705 GHz | extracted core |
-| first restorer's decision time t_r at 1.0 GHz (printed) | model | | 231 ps | 394 ps | 359 ps | 160 ps | extracted core |
-| select_div2 (own row), SEL 01 | select | 1.99 to 2.01 | 2.0002 | 2.0002 | 2.0001 | 2.0001 | met, extracted core |
-| select_div4 (own row), SEL 10 | select | 3.99 to 4.01 | 4.0004 | 4.0004 | 4.0001 | 4.0001 | met, extracted core |
-| select_div8 (own row), SEL 11 | select | 7.99 to 8.01 | 8.0005 | 8.0007 | 8.0002 | 8.0003 | met, extracted core |
-| divider_startup (own row), ratio from 400 ns after the ramp | startup | 7.99 to 8.01 | 8.0002 | 8.0000 | 8.0003 | 8.0006 | met, extracted core |
+| model_fmax, the model's error against the transistors | model | 10 % | 1.27 % | 5.88 % | 3.90 % | 3.90 % | met, model against extracted core |
+| fmax of the model (printed) | model | | 2.677 GHz | 1.559 GHz | 1.719 GHz | 3.833 GHz | model |
+| fmax of the transistors, middle of the last bracket (printed) | model | | 2.644 GHz | 1.656 GHz | 1.655 GHz | 3.689 GHz | extracted core |
+| first restorer's decision time t_r at 1.0 GHz (printed) | model | | 231 ps | 397 ps | 360 ps | 161 ps | extracted core |
+| select_div2 (own row), SEL 01 | select | 1.99 to 2.01 | 2.0009 | 2.0003 | 2.0001 | 2.0001 | met, extracted core |
+| select_div4 (own row), SEL 10 | select | 3.99 to 4.01 | 4.0003 | 4.0007 | 4.0002 | 4.0001 | met, extracted core |
+| select_div8 (own row), SEL 11 | select | 7.99 to 8.01 | 8.0003 | 8.0007 | 8.0002 | 8.0002 | met, extracted core |
+| divider_startup (own row), ratio from 400 ns after the ramp | startup | 7.99 to 8.01 | 8.0004 | 8.0002 | 8.0007 | 7.9996 | met, extracted core |
 | idle_quiet (own row), DIV_OUT crossings with no input | idle | 0 | 0 | 0 | 0 | 0 | met, extracted core |
-| idle_current (own row), supply current with no input | idle | 1.65 mA at tt | 1.27 mA | (0.051 mA) | (0.58 mA) | (4.91 mA) | met, extracted core |
+| idle_current (own row), supply current with no input | idle | 1.65 mA at tt | 1.27 mA | (0.051 mA) | (0.58 mA) | (4.90 mA) | met, extracted core |
 | logic_bench, failed checks of 540 | logic_tb | 0 | 0 | | | | met, RTL in Icarus |
 | logic_reset, unknown outputs after reset | logic_reset | 0 | 0 | | | | met, RTL in Icarus |
 | flow_routed, routing violations | flow | 0 | 0 | | | | met, routed counter |
 | flow_setup, worst setup slack, slow and fast, 5 % derate | flow | 0 ns | 1.639 ns | | | | met, routed counter |
 | flow_hold, worst hold slack, slow and fast, 5 % derate | flow | 0 ns | 0.157 ns | | | | met, routed counter |
-| divide_1g6 (stretch) | fast | 7.99 to 8.01 | 8.0005 | 8.0031 | 8.0004 | 8.0003 | met, extracted core |
-| noise_floor_stretch (stretch) | noise | -155 dBc/Hz | -154.73 | -152.87 | -150.45 | | missed, extracted core |
+| divide_1g6 (stretch) | fast | 7.99 to 8.01 | 8.0009 | | | | met, extracted core |
+| noise_floor_stretch (stretch) | noise | -155 dBc/Hz | -155.15 | -153.19 | -151.26 | | met at tt only, extracted core |
+| **divide-by-9 mode (own rows)** | | | | | | | |
+| divide_9, 1.0 GHz, 600 mVpp, MC high | div9 | 8.99 to 9.01 | 9.0011 | 9.0014 | 9.0004 | 9.0005 | met, extracted core |
+| core_divide_9, the core alone, MC high (own configuration) | core9 | 8.99 to 9.01 | 9.0000 | 9.0000 | 9.0000 | 9.0000 | met, extracted core |
+| divide_9_duty, printed | div9 | 40 to 60 % | 55.03 % | 56.00 % | 54.46 % | 43.64 % | met, extracted core |
+| modulus_toggle, periods not 8 or 9 or not alternating, of seven | toggle | 0 | 0 | 0 | 0 | 0 | met, extracted core |
+| modulus_toggle_shortest, in input periods | toggle | 7.95 to 8.05 | 7.9951 | 7.9903 | 8.0002 | 7.9986 | met, extracted core |
+| modulus_toggle_longest, in input periods | toggle | 8.95 to 9.05 | 9.0094 | 9.0207 | 9.0022 | 9.0012 | met, extracted core |
+| divide_9_hold, 200 MHz, MC high | hold9 | 8.99 to 9.01 | 9.0013 | 9.0004 | 9.0010 | 9.0006 | met, extracted core |
+| hold_margin_9, stage 3 in hold over the stretched cycles | hold9 | 250 mV at ff_hot | (647 mV) | (846 mV) | (599 mV) | 464 mV | met, extracted core |
+| divider_startup_9, ratio from 400 ns after the ramp, MC high | startup9 | 8.99 to 9.01 | 9.0001 | 8.9993 | 8.9977 | 8.9997 | met, extracted core |
+| power_budget_9, 1.0 GHz, TEST low, MC high | div9 | 2.8 mW at tt | 2.79 mW | (1.62 mW) | (1.91 mW) | (7.01 mW) | met, extracted core |
 
 Figures in parentheses are printed for information only, because the row is set at one corner
 and the idle current has no limit of its own. The logic and flow rows are judged once, at the tt
 entry, because an RTL simulation has no process corner and the flow times its own slow and fast
 Liberty corners. The amplifier's rows (highpass_corner to inamp_startup) did not change, because
-neither the amplifier nor the clock generator that loads it changed. The stretch row divide_1g6
-is set at tt, and the other corners were run by hand.
+the amplifier did not change and its clock generator load changed only in the equalisers. The
+stretch row divide_1g6 is set at tt. The divide-by-9 duty is 5/9 (55.6 %) or 4/9 (44.4 %) less
+the output's skew, depending on whether the selector's step merges two phase pulses or leaves a
+longer low time, which moves with the corner and the input frequency. The duty row of the
+specification applies to divide-by-8 only.
 
 The clean-clone CI run (`bash .ci/run` with CI=true, an empty HOME and ../shared beside it) on
-commit fb35632 ended with exit 0 in 1059 s (17.7 minutes) of wall time on 8 cores. It printed 195
-passed for the tests of the measurement code, SIGNOFF OPEN for signoff/coqdiv8.toml (lock, 32 of
-32 specification and project items, 4 of 5 planted faults, the fifth a listed miss) and SIGNOFF
-PASS for signoff/coqdiv8_core.toml, and gave the row figures above. An earlier clean-clone run on
-b634a15, whose benches and circuits are the same, gave the same figures in 973 s. Later commits
-change only README.md and doc/.
+commit 27474e8 ended with exit 0 in 1226 s (20.4 minutes) of wall time on 8 cores. It printed 202
+passed for the tests of the measurement code, SIGNOFF OPEN for signoff/coqdiv8.toml (lock, 41 of
+41 specification and project items, 3 of 4 planted faults, the fourth a listed miss) and SIGNOFF
+PASS for signoff/coqdiv8_core.toml (lock, DRC, LVS, extraction, 3 of 3 items and 3 of 3 planted
+faults), and gave the row figures above. Later commits change only README.md and doc/.
 
 signoff/pending lists five items. The planted fault restore_pair is no longer caught by
 divide_1g0, and the same patch is caught by fmax_margin (below). Design review R25 and R26
@@ -130,103 +142,126 @@ mechanism and R30 to the records on the whole macro, none of which is built yet.
 
 ### CI time
 
-The noise, startup and duty benches were made shorter, with no row, corner or sample dropped.
+The phase selector's 262 standard-cell transistors doubled the device count of the extracted core
+(514 against 258 transistors in the first drawn cut), and every transient of the chain took about
+three times as long with the same time points and iterations, because ngspice's device load
+time grows faster than the device count (doc/failures.md). The first clean-clone run of the
+divide-by-8/9 core, 177e598, took 1968 s. These changes brought it under the 25 minutes held for
+this mode, with no row, corner or sample dropped:
+
+- Every transient bench of the chain and the core sets `.option klu`, which took a duty run at
+  tt from 36 to 20 s with the duty within 0.003 %. The noise bench keeps the default solver,
+  because KLU breaks .noise.
+- The ratio, hold and start-up benches take a step of at most 40 ps or 0.04 of an input period.
+  At 40 ps, hold at ff_hot and ss_cold and margin at ss_cold read the same ratio within 0.001
+  and the same hold margin within 1 mV as at 20 ps. The chain, duty, div9 and select benches keep
+  20 ps, because the power at tt read 0.9 % high at 40 ps.
+- The ratio benches (sens, margin, fast, hold) settle for two output periods instead of four.
+- The model bench's transients settle for three output periods and check four, instead of six
+  and six, and its bracket's points take the 40 ps step. Only the characterisation at 1.0 GHz,
+  which reads times in picoseconds, keeps 20 ps.
+- The noise bench's held shared stage is loaded by the clock generator, stage 1 and restorer 1
+  with their extracted wires, instead of a whole second core with its selector.
+- The circuit faults slave_clock and clock_driver moved to the core's configuration (Planted
+  faults, below), so the four entries of the models configuration get two cores each.
+- `make signoff` runs the two configurations side by side and prints each log whole at the end,
+  so the core's configuration fills the cores that the models configuration's faults check leaves
+  idle.
+
 Bench time below is the sum over a bench's runs of the time from the first to the last file
-written in each run folder, and both columns come from clean-clone runs of `bash .ci/run` on
-this 8-core machine.
+written in each run folder. Every column comes from a clean-clone run of `bash .ci/run` on this
+8-core machine.
 
-| | 1c33d87 | fb35632 |
-|---|---|---|
-| CI wall time | 630 s | 1059 s |
-| specification check (wall) | 533 s | 420 s |
-| faults check (wall) | 35 s | 577 s |
-| noise bench, 3 runs | 1197 s | 436 s |
-| startup bench, 4 runs | 714 s | 337 s |
-| duty bench, 34 runs | 584 s | 493 s |
-| model bench, 4 runs | 537 s | 658 s |
-| margin bench, 24 runs | 358 s | 422 s |
-| every bench | 4374 s | 3466 s |
-
-The run on b634a15 took 3 to 14 % less in each bench, so runs on this machine vary by about that
-much.
-
-- The noise bench found each held stage's switching point with a coarse and a fine DC sweep,
-  and every sweep point of the pre-driver and driver needed gmin stepping. Scratch runs traced
-  that to the transient path's whole core, static during the sweeps, and not to the held
-  stages' latch loads (doc/failures.md). The bench now bisects over fresh operating points, one
-  held stage at a time with the other two parked at a rail, and a run is about two minutes, most
-  of it the 12 ns transient.
-- The startup bench took its ratio from 1 us. In runs of the same deck to 1.05 us with DIV_OUT
-  written, every output period was 8 input periods within 0.01 from 170 ns on at each corner, so
-  the ratio is now taken over the four output periods after 400 ns.
-- The duty bench settled for four output periods, but its first whole period already gave the
-  duty of the later ones within the scatter of the time step (0.03 % from period to period, in a
-  16-period run at tt, ss_cold and ff_hot). It now settles for one.
-- The faults check grew by the entry restore_pair_margin, which reruns the model bench at the
-  four corners one after another, about 500 to 540 s.
-
-The design review measured 24 min 22 s for a clean-clone run of 1c33d87, with the noise, startup
-and duty benches taking two to three times the bench times above. The cause of that difference was not looked into.
-
-Figures of the changed benches at tt, before and after, from the two CI runs:
-
-| bench | figure | 1c33d87 | fb35632 |
+| | fb35632 (divide-by-8) | 177e598 | 27474e8 |
 |---|---|---|---|
-| noise | floor | -154.73 dBc/Hz | -154.73 dBc/Hz |
-| noise | jitter, amplifier, shared, pre-driver, driver | 92.34 fs (62.27, 51.14, 36.38, 26.64) | 92.34 fs (62.27, 51.14, 36.39, 26.64) |
-| noise | bias offset | 0.5585 mV | 0.5565 mV |
-| startup | ratio | 8.0000 | 8.0002 |
-| duty | duty | 49.657 % | 49.661 % |
+| CI wall time | 1059 s | 1968 s | 1226 s |
+| specification check of coqdiv8 (wall) | 420 s | 1405 s | 1029 s |
+| faults check of coqdiv8 (wall) | 577 s | 547 s | 185 s |
+| coqdiv8_core, whole (wall, beside coqdiv8 from 177e598) | | | 261 s |
+| model bench, 4 runs | 658 s | 1454 s | 480 s |
+| startup bench, 4 runs | 337 s | 863 s | 1089 s |
+| startup9 bench, 4 runs | | 789 s | 936 s |
+| duty bench, 34 runs | 493 s | 1271 s | 1070 s |
+| selftest bench, 1 run | 321 s | 896 s | 662 s |
+| noise bench, 3 runs | 436 s | 869 s | 604 s |
+| hold bench, 4 runs | 294 s | 1284 s | 564 s |
+| margin bench, 24 runs | 422 s | 1116 s | 468 s |
+| every bench of coqdiv8 | 3466 s | 11120 s | 7470 s |
 
-At ss_cold and ss_hot the floor moved from -152.86 to -152.87 and from -150.44 to -150.45 dBc/Hz.
-The switching points now come from a bisection instead of an interpolated sweep, and the
-transient runs with the held stages parked, which moves its time steps a little. The startup ratio scatters by a few
-parts in 10^4 from period to period, and the duty figures of every corner and mismatch sample
-moved by 0.015 % at most.
+Runs on this machine vary by about 10 %, and bench times grow when more runs share the cores, as
+they do while the two configurations overlap.
+
+Figures of the shortened benches moved by less than their rows resolve: at tt the ratios of
+chain, sens and margin read 8.0009, 7.9999 and 8.0003 against 8.0006, 8.0007 and 8.0004 on the
+divide-by-8 core, the hold margin at ff_hot 489 mV against 489 mV, and the model's fmax at ss_cold
+1.656 against 1.627 GHz, where the core also changed. The ten mismatch samples of divide_1g2 at
+ss_cold spread from 7.9974 to 8.0050, wider than the 8.0005 to 8.0012 before, within the row's
+0.01.
 
 ### Speed margin
 
-- Nominally, the extracted chain divides up to 1.63 GHz at ss_cold and 1.66 GHz at ss_hot (the
-  model bench's bracket, above), 63 % above the 1.0 GHz headline at the slowest corner, against
-  1.20 GHz before. The project row fmax_margin holds the dividing end of that bracket at
-  1.5 GHz or more at every corner (1.608 GHz at ss_cold in CI). The core alone, driven by a
-  square wave through 500 ohm, divides at 1.5 GHz and not at 1.6 GHz at ss_cold, and at 1.6 GHz and not at 1.7 GHz at ss_hot (`signoff sim
-  signoff/coqdiv8_core.toml core --at fin=...` on commit 8767c8d).
-- Under mismatch, the chain divides at 1.2 GHz in all 50 samples at ss_cold (ratio 8.0005 to
-  8.0014) and all 50 at ss_hot (8.0002 to 8.0003), `make mismatch` (doc/mismatch.md) run on
-  commit 1472ded, whose circuits are those of 8767c8d. It also divides in every one of the 10
-  fixed-seed samples of the row divide_1g2_mismatch at both corners in CI.
+- Nominally, the extracted chain divides up to 1.66 GHz at ss_cold and at ss_hot (the model
+  bench's bracket, above), 66 % above the 1.0 GHz headline at the slowest corner. The project row
+  fmax_margin holds the dividing end of that bracket at 1.5 GHz or more at every corner (1.637
+  GHz at ss_cold in CI, against 1.608 GHz on the divide-by-8 core). The divide-by-8/9 blocks sit
+  after stage 2 and did not lower it.
+- Under mismatch, the chain divides at 1.2 GHz in every one of the 10 fixed-seed samples of
+  divide_1g2_mismatch at both slow corners in CI. The 50-sample record (`make mismatch`) ran on
+  the divide-by-8 core and was not run again.
 - Stage 1 has twice the fingers of stages 2 and 3, and the input pairs of every latch and every
-  restorer are low Vt. The attempts that led there, with their figures, are in doc/failures.md.
-  In scratch runs of the core testbench's stimulus just past fmax, stage 1 itself divided by 3,
-  so its latch, not the first restorer, now sets the limit. The restorer's decision time at
-  ss_cold is 394 ps, from 505 ps.
+  restorer are low Vt. Past fmax stage 1 itself divides by 3, so its latch, not the first
+  restorer, sets the limit. The restorer's decision time at ss_cold is 397 ps.
 - The model (model/coqdiv8.py) holds the latch hand-over, the duty error of each clock, the clock
   slew and the first restorer's decision time. Its restorer constant was refitted to 0.62 of an
-  input period on this core (doc/model.md), which is a fit and no longer the failing mechanism.
-  It predicts the transistors within 10 % at all four corners and at three supplies at each
-  corner (doc/fmax_supply.md, largest error 6.7 % at ff, 85 C, 1.62 and 1.8 V).
+  input period on the divide-by-8 core (doc/model.md), which is a fit and not the failing
+  mechanism. It predicts the transistors within 10 % at all four corners (largest error 5.9 % at
+  ss_cold).
+
+### Divide-by-9 mode
+
+- The chain divides by 9 at 1.0 GHz at every corner with MC held high, and with MC toggled by a
+  flip-flop on DIV_OUT every output period is 8 or 9 input periods within 0.021, alternating.
+- The four phase paths from stage 2 to the selector output must be alike, because each 9-period
+  carries the difference of two of them. The first drawn cut gave 9-periods up to 9.099 at
+  ss_cold, and the layout now balances the paths (Layout, below, and doc/failures.md).
+- The plan holds the selector's pointer path (AND-OR, clock-to-Q, decode, setup) within two input
+  periods, 1.67 ns at 1.2 GHz and ss_cold. Swept in input frequency with MC high (`make fmax9`,
+  doc/fmax9.md, commit 2df5016), the extracted chain divides by 9 up to 1.25 GHz at ss_cold and
+  1.35 GHz at ss_hot, and at 1.3 and 1.4 GHz it takes extra steps (ratios of 9.75 and 9.5). So
+  the selector meets 1.2 GHz at ss_cold with about 4 % to spare. Which of its paths sets the
+  limit was not examined, and the model's divide-by-9 limit is not built yet.
+- Stage 3's hold over the stretched low time of its clock (three input periods, 15 ns at
+  200 MHz) leaves 464 mV of margin at ff_hot, against 489 mV with MC low.
+- From a supply ramp with MC high and no initial condition in any latch, flop or enable, the chain
+  divides by 9 from 400 ns at every corner, one power-up pattern a corner.
 
 ### Power and noise
 
-- The power at 1.0 GHz and tt rose from 2.54 to 2.68 mW, because the clock generator's drivers
-  now supply stage 1 latches of twice the width. That leaves 0.12 mW under the
-  2.8 mW cap, which keeps room for the divide-by-8/9 blocks inside the specification's 3.0 mW.
-- The noise floor at ss_hot is -150.45 dBc/Hz, 0.15 dB inside the -150.3 dBc/Hz that the project
-  holds for the drawn amplifier's wiring, against -150.55 before. The split at ss_hot is
-  92.9 fs for the amplifier and 73.8, 78.0 and 51.9 fs for the shared, pre-driver and driver
-  stages, 151.2 fs in all. The driver's share rose from 46.2 fs, because stage 1 loads CK and CKB
-  more. No amplifier or clock generator width was added.
-- With no input the macro draws 1.27 mA at tt and 4.91 mA at ff_hot, more than while dividing,
+- The power at 1.0 GHz and tt is 2.76 mW with MC low and 2.79 mW with MC high, under the 2.8 mW
+  cap, against 2.68 mW for the divide-by-8 core. On the core's schematic (`make power_split`,
+  doc/power_split.md, commit 2df5016) the new blocks take 0.118 mW with MC low and 0.133 mW with
+  MC high: the phase selector 0.026 and 0.048 mW, restorer 2m 0.032 mW and the clock generator
+  of stage 3, which now supplies stage 3's latches, 0.060 and 0.053 mW. Against that, restorer 1
+  lost half its output drive (0.130 mW, with stage 2) and the main clock generator's equalisers
+  became the smallest inverter, which saved 43 uW on the schematic.
+- The first drawn cut drew 2.87 mW with MC low and 2.89 mW with MC high. The enables became
+  latches open while their phase is low, which the architecture allows where power is short,
+  and the pointer is clocked only when a step is asked for (doc/failures.md, design review
+  R22).
+- The noise floor at ss_hot is -151.26 dBc/Hz, 0.96 dB inside the -150.3 dBc/Hz that the project
+  holds for the drawn amplifier's wiring, against -150.45 before. The smaller equalisers fight
+  the drivers less and load CK and CKB less, and the noise bench's held stages now carry stage 1
+  at its four fingers and the extracted wires of n1, CK and CKB as read from this core. The split
+  by stage is in doc/noise_split.md on the divide-by-8 core and was not run again.
+- With no input the macro draws 1.27 mA at tt and 4.90 mA at ff_hot, more than while dividing,
   because the amplifier and the clock generator inverters ahead of the equaliser rest at their
-  trip points. Over 50 mismatch samples it is 1.22 to 1.52 mA at tt and 4.51 to 5.48 mA at
-  ff_hot, and DIV_OUT stays quiet in every sample (doc/mismatch.md).
+  trip points. The 50-sample spread in doc/mismatch.md was read on the divide-by-8 core.
 
 ### Records outside CI
 
 Each record is a make target. The table below names the commit that each run started on, and
-the sweep tables (fmax_supply, model_schematic, power, low_frequency, noise_split) also name it in
-their caption.
+the sweep tables (fmax_supply, model_schematic, power, low_frequency, noise_split, fmax9) and the
+power split also name it in their caption.
 
 | record | target | file | commit |
 |---|---|---|---|
@@ -238,6 +273,8 @@ their caption.
 | lowest input frequency at ff_hot | `make low_frequency` | doc/low_frequency.md | f80b2d1 |
 | noise floor by stage | `make noise_split` | doc/noise_split.md | 8767c8d |
 | least input amplitude against frequency, with the model | `make sensitivity` | doc/sensitivity.md | ecef0f6 |
+| divide-by-9 against input frequency at the slow corners | `make fmax9` | doc/fmax9.md | 2df5016 |
+| power of each core block at tt, MC low and high, on the schematic | `make power_split` | doc/power_split.md | 2df5016 |
 
 The crossings ran on commit d57bac5, whose circuits are those of 8767c8d. Every specification
 row holds at every crossing, except power at ff with 1.98 V (4.71 and 6.93 mW), which the
@@ -245,6 +282,9 @@ specification sets at tt alone, and the stretch noise floor. The noise rows at f
 1.98 V, which the old noise bench could not finish within its time-out, are now measured there:
 -157.53 dBc/Hz with a bias offset of 2.0 mV, in under 4 minutes. The other six crossings give
 -151.96 to -155.07 dBc/Hz, as before.
+
+Only fmax9 and power_split ran on the divide-by-8/9 core. The others ran on the divide-by-8 core
+and were not run again; they wait for the whole macro to be drawn (design review R30).
 
 The records on model_schematic, low_frequency and sensitivity ran on the core before stage 1 was
 widened and the input pairs became low Vt, and were not run again. The low-frequency run there
@@ -254,17 +294,21 @@ plots from the tables in doc/records.
 
 ## Layout
 
-The core (clock generator, three divide-by-2 stages, three restorers and the tap inverters) is
-drawn by layout/core.py with klayout.db, in 44.85 x 34.17 um (1532 um2). The clock generator sits
-on the left and the stages side by side to its right, each with its master above its slave and
-its restorer below. Each latch is mirror-symmetric about its centre line, and each stage's clock
-pair runs vertically 3.6 um either side of it. Stage 1's latches have four fingers in the input
-pair, the clock switches and the PMOS pair, in the same column width as the two-finger latches of
-stages 2 and 3, and every latch and restorer input pair sits under its own lvtn implant. The
-sign-off's DRC (KLayout's kit deck and Magic's full rules) finds nothing, LVS matches all 118
-devices, and the extraction holds 270 fF. The space above stage 2's master and to the right of
-stage 3 is free for the divide-by-8/9 blocks. `make layout-png` draws
-doc/coqdiv8_core_layout.png from the GDS.
+The core (clock generator, three divide-by-2 stages, four restorers, the tap inverters, the phase
+selector and the clock generator of stage 3) is drawn by layout/core.py with klayout.db, in
+52.8 x 56.95 um (3007 um2, from 1532 um2 for the divide-by-8 core). The clock generator sits on
+the left and the stages side by side to its right, each with its master above its slave and its
+restorer below, as before, and the wiring of the clock generator and stage 1 did not change.
+Restorer 2m sits turned over above stage 2's master, the D2 and D4 tap rows below restorers 1 and
+2, and the clock generator of stage 3 in three small rows to the right of restorer 3. The
+selector's kit cells (sky130_fd_sc_hd, copied from the kit's GDS) fill two rows along the bottom
+edge with tapvpwrvgnd_1 taps, wired by hand-placed tracks. The four phase paths from stage 2 to
+the selector output are made alike: ck4m and ck4mb run down column 1 on met3, the four nand2
+gates and the nand4 sit together in the middle of the upper row, and the nand2 outputs a0, a1
+and a3 run on past their last pin as trims, because the restorers' b outputs fall later and the
+nand4 is slower from its C and D inputs (doc/failures.md). The sign-off's DRC (KLayout's kit deck and
+Magic's full rules) finds nothing, LVS matches all 364 devices, and the extraction holds 461 fF.
+`make layout-png` draws doc/coqdiv8_core_layout.png from the GDS.
 
 ![core layout](doc/coqdiv8_core_layout.png)
 
@@ -272,22 +316,34 @@ doc/coqdiv8_core_layout.png from the GDS.
 
 | fault | configuration | patch | caught by |
 |---|---|---|---|
-| slave_clock | signoff/coqdiv8.toml | the slave latch of every stage clocked by the master's phase, in schematic and layout | divide_1g0 |
-| clock_driver | signoff/coqdiv8.toml | the PMOS of both clock drivers drawn with one 2.1 um finger instead of ten, in schematic and layout | divide_1g0 (no output edges at ss_cold and ss_hot) |
 | restore_pair | signoff/coqdiv8.toml | the input pair of every restorer drawn at 0.42 um instead of 1 um, in schematic and layout | not caught by divide_1g0, a listed miss in signoff/pending |
-| restore_pair_margin | signoff/coqdiv8.toml | the same patch | fmax_margin (dividing end 1.21 GHz at ss_cold and 1.20 GHz at ss_hot) |
+| restore_pair_margin | signoff/coqdiv8.toml | the same patch | fmax_margin |
+| enable_edge | signoff/coqdiv8.toml | the enable latch of phase ck4 gated by ck4b, so it is open while its own phase is high, in schematic and layout | divide_9 |
 | short_window | signoff/coqdiv8.toml | the counter's window one REF_CLK period short | logic_bench |
 | ckb_feed_via | signoff/coqdiv8_core.toml | the via from the clock generator's ckb output to its feed track left out | core_divide_1g0 |
+| slave_clock | signoff/coqdiv8_core.toml | the slave latch of every stage clocked by the master's phase, in schematic and layout | core_divide_1g0 |
+| clock_driver | signoff/coqdiv8_core.toml | the PMOS of both clock drivers drawn with one 2.1 um finger instead of ten, in schematic and layout | core_divide_1g0 |
 
-clock_driver moves the clock slew and duty error that the model reads. Run once by hand on a
-faulted copy at tt, the model bench read a slew of 98 ps against 36 ps and a high-time error of
-CK of -55 ps against -0.7 ps, and the transistors' fmax fell from 2.64 to 1.50 GHz. With the
-low-Vt restorer pair the chain still divides at 1.0 GHz at every corner under restore_pair, so
-divide_1g0 does not see it. It still moves the model's restorer time and the
-transistors' fmax: run once by hand on a faulted copy (`signoff sim signoff/coqdiv8.toml model`
-at the four corners), the restorer time at ss_cold rose from 394 to 511 ps and the dividing end
-of the bracket fell from 1.61 to 1.21 GHz at ss_cold and from 1.64 to 1.20 GHz at ss_hot, under
-the 1.5 GHz of fmax_margin, which the entry restore_pair_margin names.
+slave_clock and clock_driver were aimed at divide_1g0 until the divide-by-8/9 blocks went in. They
+are circuit faults of the core, and the core alone catches them, so they moved to the core's
+configuration, where its faults check runs them beside ckb_feed_via. That leaves four entries in
+the models configuration, and signoff gives each two cores instead of one, which halves the time
+of restore_pair_margin, the longest (CI time, above). With the selector's latches the planted
+enable_edge changes an enable only when a step lands on its phase. Run on the schematic before the
+layout, divide_9 read 8.12 at tt and 9.001 at ss_cold, so the row catches it at tt and not at
+every corner.
+
+The hand runs below were made on the divide-by-8 core (commit 8767c8d), before the divide-by-8/9
+blocks went in. clock_driver moves the clock slew and duty error that the model reads: at tt the
+model bench read a slew of 98 ps against 36 ps and a high-time error of CK of -55 ps against
+-0.7 ps, and the transistors' fmax fell from 2.64 to 1.50 GHz. With the low-Vt restorer pair the
+chain still divides at 1.0 GHz at every corner under restore_pair, so divide_1g0 does not see it.
+It still moves the model's restorer time and the transistors' fmax: on a faulted copy
+(`signoff sim signoff/coqdiv8.toml model` at the four corners), the restorer time at ss_cold rose
+from 394 to 511 ps and the dividing end of the bracket fell from 1.61 to 1.21 GHz at ss_cold and
+from 1.64 to 1.20 GHz at ss_hot, under the 1.5 GHz of fmax_margin, which the entry
+restore_pair_margin names. In CI the sign-off's faults check plants every patch again on the
+present core.
 
 ## Commands
 
@@ -300,6 +356,7 @@ the 1.5 GHz of fmax_margin, which the entry restore_pair_margin names.
 | crossing corners, outside CI | `make crossings` |
 | 50-sample mismatch records, outside CI | `make mismatch` |
 | the records of the model, power, low frequency, noise and sensitivity, outside CI | `make fmax_supply model_schematic power low_frequency noise_split sensitivity` |
+| the divide-by-9 sweep at the slow corners and the power split by block, outside CI | `make fmax9 power_split` |
 | the datasheet's plots from the recorded tables | `make plots` |
 | the window counter through the stock OpenROAD flow alone | `make flow` |
 

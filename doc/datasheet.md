@@ -5,11 +5,12 @@ is a hard macro on SKY130 with 1.8 V devices and one supply. The sine is AC-coup
 squared by a self-biased inverter amplifier, a two-phase clock generator drives three divide-by-2
 stages of clock-powered latches, and restorers turn each stage's output into the next stage's
 clock. An output select brings the divide-by-2, 4 or 8 output to DIV_OUT for observation, and a
-window counter checks the divide-by-8 output against a 25 MHz reference in test mode.
+window counter checks the divide-by-8 output against a 25 MHz reference in test mode. With MC
+high the macro divides by 9, for the dual-modulus prescaler of a fractional-N synthesizer.
 
 Every figure below names the run that made it and says what was simulated. In every chain-level
-run the core (clock generator, three stages, three restorers) is its extraction, capacitance
-only, and the amplifier and output select are their schematics with estimated wires between the
+run the core (clock generator, three stages, four restorers, phase selector) is its extraction,
+capacitance only, and the amplifier and output select are their schematics with estimated wires between the
 blocks. No figure is measured on silicon.
 
 ## Pins
@@ -20,6 +21,7 @@ blocks. No figure is measured on silicon.
 | DIV_OUT | output | CMOS, 0 to VDD | divided clock chosen by SEL, sized for one sky130_fd_sc_hd flip-flop clock pin and about 10 fF of wire |
 | SEL[1:0] | input | CMOS | 00 and 11 divide by 8, 01 divide by 2, 10 divide by 4 |
 | TEST | input | CMOS, asynchronous | high runs the window counter, low holds it in reset with CNT_CLK gated off |
+| MC | input | CMOS | modulus control, taken at each rise of the divide-by-8/9 output: the output period that begins there is 9 input periods if MC was high, 8 if low |
 | REF_CLK | input | CMOS | 25 MHz reference, used in test mode |
 | PASS | output | CMOS | high when the last window counted 17, 18 or 19 edges |
 | COUNT[5:0] | output | CMOS | edges counted in the last window, saturating at 63 |
@@ -37,54 +39,72 @@ blocks. No figure is measured on silicon.
 
 ## Results at the sign-off corners
 
-From the clean-clone CI run of commit fb35632 named in the README, whose circuits are those of
-commit 8767c8d. The corners are tt (1.8 V, 27 C),
-ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot (1.98 V, 85 C, passives high).
+From the clean-clone CI run of commit 27474e8 named in the README. The corners are tt (1.8 V,
+27 C), ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot
+(1.98 V, 85 C, passives high). MC is low except in the divide-by-9 rows.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | simulated |
 |---|---|---|---|---|---|---|
-| divide ratio at 1.0 GHz, 600 mVpp | 7.99 to 8.01 | 8.0006 | 8.0007 | 8.0003 | 8.0005 | extracted core |
-| divide ratio at 1.2 GHz, 600 mVpp | 7.99 to 8.01 | 8.0004 | 8.0008 | 8.0002 | 8.0003 | extracted core |
-| divide ratio at 1.2 GHz over 10 mismatch samples | 7.99 to 8.01 | | 8.0005 to 8.0012 | 8.0002 to 8.0002 | | extracted core |
-| divide ratio at 0.9 GHz, 250 mVpp | 7.99 to 8.01 | 8.0007 | 8.0006 | 8.0005 | 8.0002 | extracted core |
-| divide ratio at 200 MHz, dynamic hold | 7.99 to 8.01 | 8.0003 | 8.0001 | 8.0003 | 8.0002 | extracted core |
-| hold margin of stage 3 at 200 MHz | 250 mV at ff_hot | 668 mV | 866 mV | 620 mV | 489 mV | extracted core |
-| divide ratio at 1.6 GHz (stretch) | 7.99 to 8.01 | 8.0005 | | | | extracted core |
-| highest input frequency, transistors (middle of the last bracket) | | 2.64 GHz | 1.63 GHz | 1.66 GHz | 3.71 GHz | extracted core |
-| highest input frequency seen dividing in that search | 1.5 GHz | 2.61 GHz | 1.61 GHz | 1.64 GHz | 3.66 GHz | extracted core |
-| highest input frequency, model | | 2.67 GHz | 1.57 GHz | 1.72 GHz | 3.85 GHz | model |
-| model error | 10 % | 1.3 % | 3.6 % | 3.9 % | 3.9 % | model against extracted core |
-| DIV_OUT duty at 0.9 GHz | 45 to 55 % | 49.7 % | 50.9 % | 49.2 % | 49.3 % | extracted core |
-| duty over 10 mismatch samples | 45 to 55 % | 49.39 to 50.00 % | 50.22 to 51.56 % | | 49.14 to 49.53 % | extracted core |
-| power at 1.0 GHz, TEST low | 3.0 mW at tt | 2.68 mW | 1.54 mW | 1.82 mW | 6.87 mW | extracted core |
-| noise floor at 1 GHz, estimate from .noise | -150 dBc/Hz | -154.73 | -152.87 | -150.45 | | extracted clock loads |
-| noise floor, stretch | -155 dBc/Hz | -154.73 | -152.87 | -150.45 | | missed, stretch only |
+| divide ratio at 1.0 GHz, 600 mVpp | 7.99 to 8.01 | 8.0009 | 8.0013 | 8.0004 | 8.0005 | extracted core |
+| divide ratio at 1.2 GHz, 600 mVpp | 7.99 to 8.01 | 8.0003 | 7.9996 | 8.0002 | 8.0000 | extracted core |
+| divide ratio at 1.2 GHz over 10 mismatch samples | 7.99 to 8.01 | | 7.9974 to 8.0050 | 8.0001 to 8.0007 | | extracted core |
+| divide ratio at 0.9 GHz, 250 mVpp | 7.99 to 8.01 | 7.9999 | 7.9995 | 8.0006 | 8.0000 | extracted core |
+| divide ratio at 200 MHz, dynamic hold | 7.99 to 8.01 | 8.0007 | 8.0009 | 8.0005 | 8.0007 | extracted core |
+| hold margin of stage 3 at 200 MHz | 250 mV at ff_hot | 670 mV | 866 mV | 623 mV | 489 mV | extracted core |
+| divide ratio at 1.6 GHz (stretch) | 7.99 to 8.01 | 8.0009 | | | | extracted core |
+| highest input frequency, transistors (middle of the last bracket) | | 2.64 GHz | 1.66 GHz | 1.65 GHz | 3.69 GHz | extracted core |
+| highest input frequency seen dividing in that search | 1.5 GHz | 2.61 GHz | 1.64 GHz | 1.63 GHz | 3.64 GHz | extracted core |
+| highest input frequency, model | | 2.68 GHz | 1.56 GHz | 1.72 GHz | 3.83 GHz | model |
+| model error | 10 % | 1.3 % | 5.9 % | 3.9 % | 3.9 % | model against extracted core |
+| DIV_OUT duty at 0.9 GHz | 45 to 55 % | 49.5 % | 50.4 % | 48.9 % | 49.2 % | extracted core |
+| duty over 10 mismatch samples | 45 to 55 % | 49.10 to 49.72 % | 49.72 to 50.89 % | | 48.94 to 49.33 % | extracted core |
+| power at 1.0 GHz, TEST low, MC low | 3.0 mW at tt | 2.76 mW | 1.60 mW | 1.89 mW | 6.97 mW | extracted core |
+| power at 1.0 GHz, TEST low, MC high | 2.8 mW at tt | 2.79 mW | 1.62 mW | 1.91 mW | 7.01 mW | extracted core |
+| noise floor at 1 GHz, estimate from .noise | -150 dBc/Hz | -155.15 | -153.19 | -151.26 | | extracted clock loads |
+| noise floor, stretch | -155 dBc/Hz | -155.15 | -153.19 | -151.26 | | met at tt only, stretch |
 | amplifier high-pass corner | 20 MHz | 9.8 MHz | 14.1 MHz | 10.1 MHz | 5.1 MHz | schematic amplifier |
 | amplifier gain at 0.9 GHz | 4 at ss_cold | 9.84 | 4.09 | 11.42 | 6.86 | schematic amplifier, extracted core as load |
 | amplifier loop phase margin | 45 deg | 95.2 deg | 91.0 deg | 93.5 deg | 97.9 deg | schematic amplifier |
 | amplifier bias settling after the supply ramp | 1000 ns | 92 ns | 50 ns | 122 ns | 172 ns | schematic amplifier |
-| divide ratio from 400 ns after a supply ramp, no initial state | 7.99 to 8.01 | 8.0002 | 8.0000 | 8.0003 | 8.0006 | extracted core |
-| DIV_OUT with SEL 01, 10, 11 at 1.0 GHz | 2, 4 and 8 | 2.0002, 4.0004, 8.0005 | 2.0002, 4.0004, 8.0007 | 2.0001, 4.0001, 8.0002 | 2.0001, 4.0001, 8.0003 | extracted core |
-| idle current, no input | 1.65 mA at tt | 1.27 mA | 0.051 mA | 0.58 mA | 4.91 mA | extracted core |
+| divide ratio from 400 ns after a supply ramp, no initial state | 7.99 to 8.01 | 8.0004 | 8.0002 | 8.0007 | 7.9996 | extracted core |
+| DIV_OUT with SEL 01, 10, 11 at 1.0 GHz | 2, 4 and 8 | 2.0009, 4.0003, 8.0003 | 2.0003, 4.0007, 8.0007 | 2.0001, 4.0002, 8.0002 | 2.0001, 4.0001, 8.0002 | extracted core |
+| idle current, no input | 1.65 mA at tt | 1.27 mA | 0.051 mA | 0.58 mA | 4.90 mA | extracted core |
 | DIV_OUT crossings with no input | 0 | 0 | 0 | 0 | 0 | extracted core |
 | test-mode count at 0.9 GHz, counter co-simulated | 17 to 19 | 18 | | | | extracted core |
+| divide ratio at 1.0 GHz, MC high | 8.99 to 9.01 | 9.0011 | 9.0014 | 9.0004 | 9.0005 | extracted core |
+| divide-by-9 duty at 1.0 GHz | 40 to 60 % | 55.0 % | 56.0 % | 54.5 % | 43.6 % | extracted core |
+| output periods with MC toggled every cycle, shortest and longest | 8 and 9 within 0.05 | 7.995, 9.009 | 7.990, 9.021 | 8.000, 9.002 | 7.999, 9.001 | extracted core |
+| divide ratio at 200 MHz, MC high | 8.99 to 9.01 | 9.0013 | 9.0004 | 9.0010 | 9.0006 | extracted core |
+| hold margin of stage 3 at 200 MHz, MC high | 250 mV at ff_hot | 647 mV | 846 mV | 599 mV | 464 mV | extracted core |
+| divide ratio from 400 ns after a supply ramp, MC high | 8.99 to 9.01 | 9.0001 | 8.9993 | 8.9977 | 8.9997 | extracted core |
 
 The power and idle-current limits hold at tt, where the specification and the project set them,
-and the other corners are printed for information.
+and the other corners are printed for information. The divide-by-9 duty is 5/9 or 4/9 of the
+period less the output's skew, depending on whether the selector's step merges two phase pulses
+or leaves a longer low time, and has no limit of the specification.
+
+## Divide-by-9 mode
+
+MC is captured at each rise of the divide-by-8/9 output, and the output period that begins there
+is 9 input periods if MC was high. A modulator clocked by DIV_OUT meets that timing. Swept in input
+frequency with MC held high, the extracted chain divides by 9 up to 1.25 GHz at ss_cold and
+1.35 GHz at ss_hot (`make fmax9`, doc/fmax9.md, run on commit 2df5016). The window counter's PASS
+is defined with MC low.
 
 ## Maximum input frequency
 
 ![fmax against supply](fmax.png)
 
-The extracted chain divides up to 1.63 GHz at ss_cold and 1.66 GHz at ss_hot, so the 1.0 GHz row
-has 63 % of margin at the slowest corner, and it divides at 1.2 GHz in every mismatch sample at
-both slow corners (`make mismatch`, doc/mismatch.md). The sign-off holds the highest frequency
+The extracted chain divides up to 1.66 GHz at ss_cold and 1.65 GHz at ss_hot (CI run above), so
+the 1.0 GHz row has 65 % of margin at the slowest corner. It divides at 1.2 GHz in every mismatch
+sample at both slow corners, 10 in CI and 50 in `make mismatch` (doc/mismatch.md, on the
+divide-by-8 core). The sign-off holds the highest frequency
 seen dividing in the model bench's search at 1.5 GHz or more at every corner. Above fmax stage 1
 divides by 3. The model
 reads the limit from the first restorer's decision time, which tracks stage 1, with a constant
-fitted on this core (doc/model.md). It predicts the transistors within 10 % at every sign-off
-corner and at every supply from 1.62 to 1.98 V at each corner's process and temperature
-(`make fmax_supply`, doc/fmax_supply.md, run on commit 8767c8d). Its largest miss there is 6.7 %
+fitted on the divide-by-8 core (doc/model.md). It predicts the transistors within 10 % at every
+sign-off corner, and on the divide-by-8 core also at every supply from 1.62 to 1.98 V at each
+corner's process and temperature (`make fmax_supply`, doc/fmax_supply.md, run on commit 8767c8d). Its largest miss there is 6.7 %
 at ff, 85 C and 1.62 and 1.8 V, crossings outside the sign-off corners.
 
 ## Sensitivity
@@ -111,14 +131,17 @@ corners from 0.6 GHz up.
 
 ![power against input frequency](power.png)
 
-At tt the supply power rises from 1.21 mW at 0.2 GHz to 2.68 mW at 1.0 GHz and 4.12 mW at 1.8 GHz
-(`make power`, doc/power.md, run on commit 8767c8d). The amplifier is class A, and the clock
+At tt the supply power of the divide-by-8 core rose from 1.21 mW at 0.2 GHz to 2.68 mW at 1.0 GHz
+and 4.12 mW at 1.8 GHz (`make power`, doc/power.md, run on commit 8767c8d). With the
+divide-by-8/9 blocks it is 2.76 mW at 1.0 GHz with MC low and 2.79 mW with MC high (CI run
+above), and doc/power_split.md splits the core's schematic by block. The amplifier is class A, and the clock
 generator's last inverters supply the latches' regeneration current, so the power is nearly
 linear in frequency, about 1.8 mW per GHz above a static part of about 0.85 mW.
 
 With no input the amplifier and the clock generator inverters ahead of the phase equaliser rest
-at their trip points, and the macro draws more than while dividing: 1.27 mA at tt and 4.91 mA at
-ff_hot in the runs above, 1.22 to 1.52 mA at tt and 4.51 to 5.48 mA at ff_hot over 50 mismatch samples (doc/mismatch.md). DIV_OUT stays
+at their trip points, and the macro draws more than while dividing: 1.27 mA at tt and 4.90 mA at
+ff_hot in the runs above, and 1.22 to 1.52 mA at tt and 4.51 to 5.48 mA at ff_hot over 50
+mismatch samples of the divide-by-8 core (doc/mismatch.md). DIV_OUT stays
 quiet with no input in every sample.
 
 ## Lowest input frequency
@@ -128,7 +151,8 @@ its next clock edge, and ff_hot is the corner where that droop is fastest. The c
 divided at 5 MHz at ff_hot, the lowest frequency simulated, with 270 mV of hold margin on
 stage 3 (`make low_frequency`, doc/low_frequency.md, run on commit f80b2d1, before stage 1 was
 widened and the input pairs became low Vt, and not run again). Stage 3's hold margin at 200 MHz
-and ff_hot is 489 mV on the present core, as it was then. The margin falls by
+and ff_hot is 489 mV on the present core, as it was then, and 464 mV with MC high, whose step
+holds stage 3 for three input periods. The margin falls by
 about 40 mV for each halving of the input frequency, from 471 mV at 150 MHz. Below 5 MHz the
 amplifier's high-pass corner (5.1 MHz at ff_hot) also cuts the amplitude at the clock generator.
 Lower frequencies were not simulated, because the 5 MHz run alone took 27 minutes.
@@ -139,11 +163,12 @@ Lower frequencies were not simulated, because the 5 MHz run alone took 27 minute
 
 The additive phase-noise floor is an estimate from .noise of each stage at its switching point,
 divided by that node's slew from a 1 GHz transient, because ngspice has no periodic noise
-analysis. It is -154.7, -152.9 and -150.4 dBc/Hz at tt, ss_cold and ss_hot (`make noise_split`,
-doc/noise_split.md, run on commit 8767c8d), against the specification's -150 dBc/Hz and the
+analysis. It is -155.15, -153.19 and -151.26 dBc/Hz at tt, ss_cold and ss_hot in the CI run
+above, and was -154.7, -152.9 and -150.4 dBc/Hz on the divide-by-8 core (`make noise_split`,
+doc/noise_split.md, run on commit 8767c8d, whose split by stage the plot shows), against the specification's -150 dBc/Hz and the
 -150.3 dBc/Hz that the project holds at ss_hot. The amplifier contributes the largest share at
-every corner (62 to 93 fs of 92 to 151 fs). The -155 dBc/Hz stretch floor is
-missed at every corner. doc/noise.md has the sizing steps.
+every corner (62 to 93 fs of 92 to 151 fs on that core). The -155 dBc/Hz stretch floor is met
+at tt alone. doc/noise.md has the sizing steps.
 
 ## Output select
 
@@ -172,13 +197,14 @@ takes the divide-by-8 output of the 1.6 GHz stretch input (200 MHz) with timing 
 ## Integration notes
 
 - The latches have no reset. From a supply ramp with no initial state and the input running, the
-  chain divides by 8 over the four output periods that follow 400 ns at every corner.
+  chain divides by 8 (MC low) or 9 (MC high) over the four output periods that follow 400 ns at
+  every corner.
 - The amplifier biases itself through its feedback resistor (about 60 kohm of res_high_po) and
   settles within 172 ns of the supply ramp at every corner.
 - DIV_OUT was simulated with one flip-flop clock pin and 10 fF of wire. Other loads were not
   simulated.
 - TEST is asynchronous to both clocks. A runt on CNT_CLK when TEST changes is ignored.
-- The core measures 44.85 x 34.17 um. Only the core is drawn. The amplifier with its 3 pF coupling
-  capacitor and the output select are schematics with estimated wires.
+- The core measures 52.8 x 56.95 um and uses metal 1 to 3. Only the core is drawn. The amplifier
+  with its 3 pF coupling capacitor and the output select are schematics with estimated wires.
 
 ![core layout](coqdiv8_core_layout.png)

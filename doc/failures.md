@@ -284,3 +284,11 @@ the next, so each 9-period carries the difference of two of the four paths from 
 Those paths were unequal in the layout: ck4m and ck4mb ran the height of the core from restorer
 2m to the selector with 8.8 and 9.8 fF of wire against 3.1 and 5.3 fF on ck4 and ck4b, and the
 nand2 outputs a2 and a3 carried 7.2 and 8.2 fF, more than a0 and a1.
+Balancing the wire alone did not close it: with a0 to a3 all about 2.5 fF, ss_cold still gave
+9.081. The b outputs of the restorers fall 35 to 40 ps later than their other outputs at ss_cold
+(about 10 ps of it from xp carrying 0.3 fF more than xn), and the nand4 is slower from its C and
+D inputs, which take ck4mb and ck4b. At ss_cold a phase net moves its step by about 5 ps/fF and
+an a-net by about 21 ps/fF, so the fix trims the a-nets: ck4m and ck4mb run on met3, the nand2
+gates sit beside the nand4, and a0, a1 and a3 run on past their last pin. The clean-clone CI of
+27474e8 gave every period within 0.021 of 8 or 9 at every corner (modulus_toggle_longest 9.0207
+at ss_cold), and the power at tt with MC high rose from 2.784 to 2.788 mW.

@@ -83,19 +83,23 @@ The model bench is a command bench on the inamp, core and output select. It writ
 decks from the sign-off's header and netlist and the chain testbenches' own fixture
 (bench/fixture.inc, spelled out because ngspice reads the deck without the sign-off's
 substitutions), with the core's probe names read from that netlist (flat in the extraction, so
-xdiv1/m is xdiv1_m, design review R17).
+xrestore1/xn is xrestore1_xn, design review R17). MC is tied low.
 
-1. One transient at 1.0 GHz, six output periods to settle and six more that must each be eight
-   input periods, measures t_h of the master and slave of stage 1, Δ of CK and CKB, t_r and s.
+1. One transient at 1.0 GHz with a 20 ps step, three output periods to settle and four more that
+   must each be eight input periods, measures t_h of the master and slave of stage 1, Δ of CK
+   and CKB, t_r and s.
    A chain that does not divide there stops the bench.
 2. The model predicts f. The bench runs the transistors at 0.8 f and 1.2 f, widens the bracket
    by 20 % steps (at most six) until it holds a dividing and a failing end, then bisects four
-   times. A point divides when each of its last six output periods is eight input periods
-   within 1 %.
+   times. A point divides when each of its last four output periods is eight input periods
+   within 1 %. The points run with a step of 40 ps or 0.04 of an input period, whichever is
+   less, because they only ask whether the chain divides.
 3. The transistors' figure is the middle of the last bracket, because the prediction itself is
    a bisection point and its error would otherwise read zero. The bench prints the magnitude of
    the error, the prediction, the bracket and every parameter. Typically it takes seven
-   transients, about 2.5 minutes at one corner.
+   transients. Before the divide-by-8/9 blocks the transients had six settling and six checked
+   periods and a 20 ps step throughout; the selector's standard cells tripled the cost of every
+   transient, and the shorter runs take it back.
 
 Any ngspice error, a missing vector or a run that stops short ends the bench with a non-zero
 exit. tests/test_model.py and tests/test_model_bench.py hold the known answers.
