@@ -329,9 +329,10 @@ are circuit faults of the core, and the core alone catches them, so they moved t
 configuration, where its faults check runs them beside ckb_feed_via. That leaves four entries in
 the models configuration, and signoff gives each two cores instead of one, which halves the time
 of restore_pair_margin, the longest (CI time, above). With the selector's latches the planted
-enable_edge changes an enable only when a step lands on its phase. Run on the schematic before the
-layout, divide_9 read 8.12 at tt and 9.001 at ss_cold, so the row catches it at tt and not at
-every corner.
+enable_edge changes an enable only when a step lands on its phase, so divide_9 does not catch it
+at every corner. In the CI run on the extracted core divide_9 read 9.0010 at tt, 9.2811 at
+ss_cold, 9.2555 at ss_hot and 9.0005 at ff_hot under the fault; on the schematic before the
+layout it read 8.12 at tt and 9.001 at ss_cold.
 
 The hand runs below were made on the divide-by-8 core (commit 8767c8d), before the divide-by-8/9
 blocks went in. clock_driver moves the clock slew and duty error that the model reads: at tt the
