@@ -33,40 +33,38 @@ xtripshared trip_shared trip_shared vdd 0 coqdiv8_clkgen_shared
 xtrippre trip_pre trip_pre vdd 0 coqdiv8_clkgen_pre
 xtripdrive trip_drive trip_drive vdd 0 coqdiv8_clkgen_drive
 
+* LOADS OF THE HELD STAGES
+* Each held stage drives what its output sees in the core: the rest of the
+* clock generator, stage 1 and restorer 1, with the core's wires. The later
+* stages and the phase selector would only slow every operating point.
+.subckt held_stage1_load ck ckb vdd vss
+xstage1 ck ckb q1 qb1 m1 mb1 vdd vss coqdiv8_div2 fingers=4
+xrestore1 q1 qb1 ck2 ck2b vdd vss coqdiv8_restore
+cck ck vss {wire_ck}
+cckb ckb vss {wire_ckb}
+.ends held_stage1_load
+
+.subckt held_clock_load n1 n2 vdd vss
+xpre n1 n2 vdd vss coqdiv8_clkgen_pre
+xpass n1 n2b vdd vss coqdiv8_clkgen_pass
+xdriveck n2 ck vdd vss coqdiv8_clkgen_drive
+xdriveckb n2b ckb vdd vss coqdiv8_clkgen_drive
+xequalck ckb ck vdd vss coqdiv8_clkgen_equal
+xequalckb ck ckb vdd vss coqdiv8_clkgen_equal
+xload ck ckb vdd vss held_stage1_load
+cn2 n2 vss {wire_n2}
+cn2b n2b vss {wire_n2b}
+.ends held_clock_load
+
 * SHARED STAGE HELD
-* Its load is the rest of the clock generator, stage 1 and restorer 1, which
-* is all that its output sees. The later stages and the phase selector of a
-* whole second core would only slow every operating point.
 vholdshared hold_shared 0 dc 0.3 ac 1  ; parked until its search
 xsharedset hold_shared shared_n1 vdd 0 coqdiv8_clkgen_shared
-xsharedpre shared_n1 shared_n2 vdd 0 coqdiv8_clkgen_pre
-xsharedpass shared_n1 shared_n2b vdd 0 coqdiv8_clkgen_pass
-xshareddriveck shared_n2 shared_ck vdd 0 coqdiv8_clkgen_drive
-xshareddriveckb shared_n2b shared_ckb vdd 0 coqdiv8_clkgen_drive
-xsharedequalck shared_ckb shared_ck vdd 0 coqdiv8_clkgen_equal
-xsharedequalckb shared_ck shared_ckb vdd 0 coqdiv8_clkgen_equal
-xsharedstage1 shared_ck shared_ckb shared_q1 shared_qb1 shared_m1 shared_mb1 vdd 0 coqdiv8_div2 fingers=4
-xsharedrestore1 shared_q1 shared_qb1 shared_ck2 shared_ck2b vdd 0 coqdiv8_restore
 csharedn1 shared_n1 0 {wire_n1}
-csharedn2 shared_n2 0 {wire_n2}
-csharedn2b shared_n2b 0 {wire_n2b}
-csharedck shared_ck 0 {wire_ck}
-csharedckb shared_ckb 0 {wire_ckb}
+xsharedload shared_n1 shared_n2 vdd 0 held_clock_load
 
 * PRE-DRIVER HELD
 vholdpre hold_pre 0 dc 0.3 ac 1  ; parked until its search
-xpreset hold_pre pre_n2 vdd 0 coqdiv8_clkgen_pre
-xpassset hold_pre pre_n2b vdd 0 coqdiv8_clkgen_pass
-xpredriveck pre_n2 pre_ck vdd 0 coqdiv8_clkgen_drive
-xpredriveckb pre_n2b pre_ckb vdd 0 coqdiv8_clkgen_drive
-xpreequalck pre_ckb pre_ck vdd 0 coqdiv8_clkgen_equal
-xpreequalckb pre_ck pre_ckb vdd 0 coqdiv8_clkgen_equal
-xprestage1 pre_ck pre_ckb pre_q1 pre_qb1 pre_m1 pre_mb1 vdd 0 coqdiv8_div2 fingers=4
-xprerestore1 pre_q1 pre_qb1 pre_ck2 pre_ck2b vdd 0 coqdiv8_restore
-cpren2 pre_n2 0 {wire_n2}
-cpren2b pre_n2b 0 {wire_n2b}
-cpreck pre_ck 0 {wire_ck}
-cpreckb pre_ckb 0 {wire_ckb}
+xpreload hold_pre pre_n2 vdd 0 held_clock_load
 
 * OUTPUT PAIR HELD
 * The equaliser gates are held at the CK/CKB crossing voltage instead of
@@ -78,10 +76,7 @@ xdrvck hold_drive drv_ck vdd 0 coqdiv8_clkgen_drive
 xdrvckb hold_drive drv_ckb vdd 0 coqdiv8_clkgen_drive
 xdrvequalck cross drv_ck vdd 0 coqdiv8_clkgen_equal
 xdrvequalckb cross drv_ckb vdd 0 coqdiv8_clkgen_equal
-xdrvstage1 drv_ck drv_ckb drv_q1 drv_qb1 drv_m1 drv_mb1 vdd 0 coqdiv8_div2 fingers=4
-xdrvrestore1 drv_q1 drv_qb1 drv_ck2 drv_ck2b vdd 0 coqdiv8_restore
-cdrvck drv_ck 0 {wire_ck}
-cdrvckb drv_ckb 0 {wire_ckb}
+xdrvload drv_ck drv_ckb vdd 0 held_stage1_load
 
 .control
 set wr_singlescale
