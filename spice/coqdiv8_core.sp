@@ -35,8 +35,8 @@ xrestore3 q3 qb3 d8 d8b vdd vss coqdiv8_restore
 
 * OBSERVATION TAPS
 * ck2b drives the D2 tap and ck2 an equal dummy, so the two clock phases of
-* stage 2 see equal loads. ck4b drives the D4 tap alone, since ck4 and ck4b
-* feed only the selector besides.
+* stage 2 see equal loads. ck4b also drives the D4 tap with no dummy on ck4,
+* because the four phases are balanced in the layout as a set.
 xmtap2n d2 ck2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmtap2p d2 ck2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmdum2n d2b ck2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
