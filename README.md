@@ -58,8 +58,9 @@ PASS is defined with MC low.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 27474e8 named at the end of this
-section. Every chain-level figure simulates the core from its extraction (capacitance only) and
+The figures below come from the clean-clone CI run of commit e894aeb named at the end of this
+section. A run of 27474e8, before the benches of the divide-by-9 twins shared their decks with
+their divide-by-8 benches, gave the same figures. Every chain-level figure simulates the core from its extraction (capacitance only) and
 the amplifier and output select from their schematics, with estimated wires between the blocks.
 MC is tied low in every bench of the specification's rows and high or driven only where a row
 names it. doc/datasheet.md presents the same figures for the engineer who integrates the macro.
@@ -129,7 +130,7 @@ longer low time, which moves with the corner and the input frequency. The duty r
 specification applies to divide-by-8 only.
 
 The clean-clone CI run (`bash .ci/run` with CI=true, an empty HOME and ../shared beside it) on
-commit 27474e8 ended with exit 0 in 1226 s (20.4 minutes) of wall time on 8 cores. It printed 202
+commit e894aeb ended with exit 0 in 1208 s (20.1 minutes) of wall time on 8 cores. It printed 202
 passed for the tests of the measurement code, SIGNOFF OPEN for signoff/coqdiv8.toml (lock, 41 of
 41 specification and project items, 3 of 4 planted faults, the fourth a listed miss) and SIGNOFF
 PASS for signoff/coqdiv8_core.toml (lock, DRC, LVS, extraction, 3 of 3 items and 3 of 3 planted
@@ -146,8 +147,8 @@ The phase selector's 262 standard-cell transistors doubled the device count of t
 (514 against 258 transistors in the first drawn cut), and every transient of the chain took about
 three times as long with the same time points and iterations, because ngspice's device load
 time grows faster than the device count (doc/failures.md). The first clean-clone run of the
-divide-by-8/9 core, 177e598, took 1968 s. These changes brought it under the 25 minutes held for
-this mode, with no row, corner or sample dropped:
+divide-by-8/9 core, 177e598, took 1968 s, and a run of 27474e8, with the changes below, 1226 s.
+These changes brought it under the 25 minutes held for this mode, with no row, corner or sample dropped:
 
 - Every transient bench of the chain and the core sets `.option klu`, which took a duty run at
   tt from 36 to 20 s with the duty within 0.003 %. The noise bench keeps the default solver,
@@ -172,21 +173,21 @@ Bench time below is the sum over a bench's runs of the time from the first to th
 written in each run folder. Every column comes from a clean-clone run of `bash .ci/run` on this
 8-core machine.
 
-| | fb35632 (divide-by-8) | 177e598 | 27474e8 |
+| | fb35632 (divide-by-8) | 177e598 | e894aeb |
 |---|---|---|---|
-| CI wall time | 1059 s | 1968 s | 1226 s |
-| specification check of coqdiv8 (wall) | 420 s | 1405 s | 1029 s |
-| faults check of coqdiv8 (wall) | 577 s | 547 s | 185 s |
-| coqdiv8_core, whole (wall, beside coqdiv8 from 177e598) | | | 261 s |
-| model bench, 4 runs | 658 s | 1454 s | 480 s |
-| startup bench, 4 runs | 337 s | 863 s | 1089 s |
-| startup9 bench, 4 runs | | 789 s | 936 s |
-| duty bench, 34 runs | 493 s | 1271 s | 1070 s |
-| selftest bench, 1 run | 321 s | 896 s | 662 s |
-| noise bench, 3 runs | 436 s | 869 s | 604 s |
-| hold bench, 4 runs | 294 s | 1284 s | 564 s |
-| margin bench, 24 runs | 422 s | 1116 s | 468 s |
-| every bench of coqdiv8 | 3466 s | 11120 s | 7470 s |
+| CI wall time | 1059 s | 1968 s | 1208 s |
+| specification check of coqdiv8 (wall) | 420 s | 1405 s | 965 s |
+| faults check of coqdiv8 (wall) | 577 s | 547 s | 229 s |
+| coqdiv8_core, whole (wall, beside coqdiv8 from 177e598) | | | 240 s |
+| model bench, 4 runs | 658 s | 1454 s | 463 s |
+| startup bench, 4 runs | 337 s | 863 s | 1067 s |
+| startup9 bench, 4 runs | | 789 s | 999 s |
+| duty bench, 34 runs | 493 s | 1271 s | 997 s |
+| selftest bench, 1 run | 321 s | 896 s | 626 s |
+| noise bench, 3 runs | 436 s | 869 s | 514 s |
+| hold bench, 4 runs | 294 s | 1284 s | 471 s |
+| margin bench, 24 runs | 422 s | 1116 s | 340 s |
+| every bench of coqdiv8 | 3466 s | 11120 s | 7004 s |
 
 Runs on this machine vary by about 10 %, and bench times grow when more runs share the cores, as
 they do while the two configurations overlap.
@@ -283,7 +284,9 @@ specification sets at tt alone, and the stretch noise floor. The noise rows at f
 -157.53 dBc/Hz with a bias offset of 2.0 mV, in under 4 minutes. The other six crossings give
 -151.96 to -155.07 dBc/Hz, as before.
 
-Only fmax9 and power_split ran on the divide-by-8/9 core. The others ran on the divide-by-8 core
+Only fmax9 and power_split ran on the divide-by-8/9 core, on commit 2df5016, whose circuits
+equal those of e894aeb (the later commits share bench decks and reuse the clock generator's
+inverter subcircuit in the stage-3 clock generator, with the same devices). The others ran on the divide-by-8 core
 and were not run again; they wait for the whole macro to be drawn (design review R30).
 
 The records on model_schematic, low_frequency and sensitivity ran on the core before stage 1 was

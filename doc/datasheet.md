@@ -39,7 +39,7 @@ blocks. No figure is measured on silicon.
 
 ## Results at the sign-off corners
 
-From the clean-clone CI run of commit 27474e8 named in the README. The corners are tt (1.8 V,
+From the clean-clone CI run of commit e894aeb named in the README. The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot
 (1.98 V, 85 C, passives high). MC is low except in the divide-by-9 rows.
 
