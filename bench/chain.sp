@@ -5,6 +5,7 @@ coqdiv8 chain, 1.0 GHz at 600 mVpp, TEST low, SEL 00
 .param step_cap=20p step_share=0.02
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_low.inc
+.include $ROOT/bench/pd_low.inc
 .include $ROOT/bench/ratio.inc
 
 * POWER OVER FOUR WHOLE OUTPUT PERIODS

@@ -11,15 +11,15 @@ vloadsupply vddl 0 {vdd}
 * amplifier near its trip point at tt.
 vamp amp_source 0 pulse(0 {vdd} 0 80p 80p {0.5/fin-80p} {1/fin})
 ramp amp_source amp 500
-cwamp amp 0 8f  ; estimated wire from the amplifier to the core
+cwamp amp 0 0.6f  ; wire from the amplifier to the core, from the extracted macro
 
-* CORE, OUTPUT SELECT AND ONE FLIP-FLOP CLOCK PIN, SEL 00, TEST LOW
+* CORE, OUTPUT SELECT AND ONE FLIP-FLOP CLOCK PIN, SEL 00, TEST LOW, PD LOW
 * The deck drives mc.
 xcore amp mc d2 d4 d8 vdd 0 coqdiv8_core
-cwd2 d2 0 3f  ; estimated wire load
-cwd4 d4 0 3f  ; estimated wire load
-cwd8 d8 0 3f  ; estimated wire load
-xmux d2 d4 d8 0 0 0 div_out cnt_clk vdd 0 coqdiv8_outmux
+cwd2 d2 0 5.3f  ; wire to the output select, from the extracted macro
+cwd4 d4 0 8f  ; wire to the output select, from the extracted macro
+cwd8 d8 0 7.5f  ; wire to the output select, from the extracted macro
+xmux d2 d4 d8 0 0 0 0 div_out cnt_clk vdd 0 coqdiv8_outmux
 xload div_out 0 0 0 vddl vddl qload sky130_fd_sc_hd__dfxtp_1
 
 * LATCH START STATE

@@ -8,6 +8,7 @@ coqdiv8 divide by 9, 1.0 GHz at 600 mVpp, MC high
 .param step_cap=20p step_share=0.02
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_high.inc
+.include $ROOT/bench/pd_low.inc
 
 * RATIO, DUTY AND POWER OVER FOUR OUTPUT PERIODS
 * The ratio is taken at 90 % rising crossings as in every other bench, the duty

@@ -8,6 +8,7 @@ coqdiv8 output duty cycle, 0.9 GHz at 600 mVpp
 .param step_cap=20p step_share=0.02
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_low.inc
+.include $ROOT/bench/pd_low.inc
 
 * DUTY AND RATIO AFTER ONE OUTPUT PERIOD
 .param tsettle='8/fin'

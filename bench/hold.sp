@@ -5,6 +5,7 @@ coqdiv8 dynamic hold, 200 MHz at 600 mVpp
 .param step_cap=40p step_share=0.04
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_low.inc
+.include $ROOT/bench/pd_low.inc
 .include $ROOT/bench/ratio.inc
 .save v(xdut.xcore.ck8b) v(xdut.xcore.q3) v(xdut.xcore.qb3)
 

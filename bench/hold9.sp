@@ -6,6 +6,7 @@ coqdiv8 dynamic hold over the stretched cycle, 200 MHz at 600 mVpp, MC high
 .param step_cap=40p step_share=0.04
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_high.inc
+.include $ROOT/bench/pd_low.inc
 .save v(xdut.xcore.ck8b) v(xdut.xcore.q3) v(xdut.xcore.qb3)
 
 * RATIO OVER FOUR OUTPUT PERIODS

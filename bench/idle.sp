@@ -1,6 +1,7 @@
 coqdiv8 no input, TEST low, SEL 00
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/mc_low.inc
+.include $ROOT/bench/pd_low.inc
 .include $ROOT/bench/sel00.inc
 
 * NO INPUT

@@ -9,12 +9,12 @@ vrf rf_source 0 dc 0 ac 1
 rsource rf_source rf_in 50
 
 * AMPLIFIER LOADED BY THE CORE
-xamp rf_in amp vdd 0 coqdiv8_inamp
+xamp rf_in 0 amp vdd 0 coqdiv8_inamp  ; PD low
 xcore amp 0 d2 d4 d8 vdd 0 coqdiv8_core
-cwamp amp 0 8f  ; estimated wire from the amplifier to the core
+cwamp amp 0 0.6f  ; wire from the amplifier to the core, from the extracted macro
 
 .control
-save amp xamp.in
+save amp xamp.in xamp.xbias.rfi
 ac dec 50 100k 10g
 
 * CORNER FROM THE PASSBAND PEAK
@@ -29,6 +29,11 @@ let gain = mag(v(amp))
 meas ac gain_0g9 find gain at=0.9e9
 let ratio = mag(v(amp))/mag(v(xamp.in))
 meas ac gain_lf find ratio at=1e6
+
+* POWER-DOWN SWITCH AGAINST RF
+* At 1 MHz the same current flows through the series switch and through Rf.
+let switch_share = mag(v(xamp.in) - v(xamp.xbias.rfi))/mag(v(xamp.xbias.rfi) - v(amp))
+meas ac switch_to_rf find switch_share at=1e6
 print hp_corner_mhz
 .endc
 .end

@@ -11,14 +11,14 @@ rsource rf_source rf_in 50
 * AMPLIFIER WITH ITS LOOP BROKEN AT THE INVERTER GATE
 * Middlebrook double injection: a series voltage and a shunt current at the
 * same point, so the gate loading of the return node is accounted for.
-xbias rf_in ret amp 0 coqdiv8_inamp_bias
+xbias rf_in 0 ret amp vdd 0 coqdiv8_inamp_bias  ; PD low
 vinj fwd ret dc 0 ac 1
 iinj 0 fwd dc 0 ac 0
 xinv fwd amp vdd 0 coqdiv8_inamp_inv
 
 * CORE AS LOAD
 xcore amp 0 d2 d4 d8 vdd 0 coqdiv8_core
-cwamp amp 0 8f  ; estimated wire from the amplifier to the core
+cwamp amp 0 0.6f  ; wire from the amplifier to the core, from the extracted macro
 
 .control
 save ret fwd vinj#branch

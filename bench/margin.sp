@@ -5,5 +5,6 @@ coqdiv8 speed margin, 1.2 GHz at 600 mVpp
 .param step_cap=40p step_share=0.04
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_low.inc
+.include $ROOT/bench/pd_low.inc
 .include $ROOT/bench/ratio.inc
 .end

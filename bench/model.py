@@ -89,7 +89,7 @@ class Bench:
                 raise MeasureError(f"missing file {path}")
         self.nets = core_nets(self.netlist.read_text(), "xdut.xcore")
         self.fixture = "\n".join(expand(ROOT / "bench" / "fixture.inc") + expand(ROOT / "bench" / "sel00.inc")
-                                 + expand(ROOT / "bench" / "mc_low.inc"))
+                                 + expand(ROOT / "bench" / "mc_low.inc") + expand(ROOT / "bench" / "pd_low.inc"))
         self.runs = 0
 
     def deck(self, name, fin, probes):

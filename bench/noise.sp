@@ -10,9 +10,9 @@ vsupply vdd 0 {vdd}
 * for the first .noise run.
 vrf rf_source 0 dc 0 ac 1 sin(0 0.3 1g)
 rsource rf_source rf_in 50 noisy=0
-xamp rf_in amp vdd 0 coqdiv8_inamp
+xamp rf_in 0 amp vdd 0 coqdiv8_inamp  ; PD low
 xcore amp 0 d2 d4 d8 vdd 0 coqdiv8_core
-cwamp amp 0 8f  ; estimated wire from the amplifier to the core
+cwamp amp 0 0.6f  ; wire from the amplifier to the core, from the extracted macro
 * LATCH START STATE
 * 1.5 V is high at every corner. A parameter here gives an .ic syntax error on
 * subcircuit nodes in ngspice.
@@ -84,7 +84,9 @@ set wr_vecnames
 * The noise vectors must be listed too, or .noise saves nothing.
 save amp xcore.xclkgen.n1 xcore.xclkgen.n2 xcore.ck xcore.ckb trip_shared trip_pre trip_drive
 save shared_n1 pre_n2 drv_ck
-save onoise_spectrum inoise_spectrum onoise_total inoise_total onoise_total_r.xamp.xbias.xrf.rbody
+* x2 and x8 are the two segments of Rf in the extracted bias network, by
+* Magic's numbering.
+save onoise_spectrum inoise_spectrum onoise_total inoise_total onoise_total_r.xamp.xbias.x2.rbody onoise_total_r.xamp.xbias.x8.rbody
 
 * TRIP POINTS
 op
@@ -191,7 +193,8 @@ let op_ck = 0
 op
 let op_amp = v(amp)
 noise v(amp) vrf dec 50 10meg 10g 1
-print onoise_total onoise_total_r.xamp.xbias.xrf.rbody > noise_rf.txt
+let rf_noise = onoise_total_r.xamp.xbias.x2.rbody + onoise_total_r.xamp.xbias.x8.rbody
+print onoise_total rf_noise > noise_rf.txt
 setplot previous
 wrdata noise_amp.txt onoise_spectrum
 

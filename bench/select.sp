@@ -12,6 +12,7 @@ vrf rf_source 0 sin(0 {vpk} {fin})
 
 .include $ROOT/bench/fixture.inc
 .include $ROOT/bench/mc_low.inc
+.include $ROOT/bench/pd_low.inc
 
 * SEL 01, THEN 10, THEN 11
 vsel0 sel0_source 0 pwl(0 {vdd} {t_div4} {vdd} {t_div4+100p} 0 {t_div8} 0 {t_div8+100p} {vdd})

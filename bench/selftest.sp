@@ -23,6 +23,7 @@ vrf rf_source 0 sin(0 {vpk} {fin})
 .include $ROOT/bench/macro.inc
 .include $ROOT/bench/sel00.inc
 .include $ROOT/bench/mc_low.inc
+.include $ROOT/bench/pd_low.inc
 
 * COUNTER CLOCK LOAD
 * The counter's ten CNT_CLK flip-flops are modelled by their clock pin capacitance.

@@ -5,5 +5,6 @@ coqdiv8 sensitivity, 0.9 GHz at 250 mVpp
 .param step_cap=40p step_share=0.04
 .include $ROOT/bench/chain.inc
 .include $ROOT/bench/mc_low.inc
+.include $ROOT/bench/pd_low.inc
 .include $ROOT/bench/ratio.inc
 .end

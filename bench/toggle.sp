@@ -11,6 +11,7 @@ coqdiv8 modulus toggled every output cycle, 1.0 GHz at 600 mVpp
 * alternate between 8 and 9 input periods. Its clock pin is a second load on
 * DIV_OUT beside the fixture's flip-flop.
 xtoggle div_out mcn 0 0 vddl vddl mc mcn sky130_fd_sc_hd__dfxbp_1
+.include $ROOT/bench/pd_low.inc
 
 * OUTPUT PERIODS IN INPUT PERIODS
 .param tsettle='26/fin'

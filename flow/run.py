@@ -145,7 +145,7 @@ def main():
     make = ["make", "-f", makefile, f"DESIGN_CONFIG={CONFIG}"]
 
     # SETTINGS
-    names = ("CORNERS", "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR")
+    names = ("DESIGN_NAME", "CORNERS", "RESULTS_DIR", "REPORTS_DIR", "LOG_DIR")
     settings = flow_variables(run(make + [f"print-{name}" for name in names], BUILD / "settings.log", environment), names)
     corners = settings["CORNERS"].split()
     if sorted(corners) != sorted(SIGNOFF_CORNERS):
@@ -182,6 +182,16 @@ def main():
     # ROUTING
     violations = route_violations(read(reports / "5_route_drc.rpt", "route report"),
                                   read(logs / "5_2_route.json", "route metrics"))
+
+    # GDS AND LEF
+    # The counter stays a block of its own, placed beside the macro by the integrator.
+    run(make + ["generate_abstract"], BUILD / "abstract.log", environment)
+    design = settings["DESIGN_NAME"]
+    for source, target, what in ((results / "6_final.gds", ROOT / "build" / "gds" / f"{design}.gds", "final GDS"),
+                                 (results / f"{design}.lef", ROOT / "build" / "lef" / f"{design}.lef", "LEF abstract")):
+        require(source, what)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(source, target)
 
     print(f"route_violations = {violations}")
     print(f"setup_slack_ns = {setup:.4f}")

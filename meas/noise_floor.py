@@ -134,8 +134,8 @@ def evaluate(folder):
 
     levels = [stage[3] for stage in STAGES if stage[3]]
     bias = read_values(folder / "noise_bias.txt", levels + [stage[4] for stage in STAGES])
-    resistor = read_values(folder / "noise_rf.txt", ["onoise_total", "rbody"])
-    if resistor["rbody"] <= 0:
+    resistor = read_values(folder / "noise_rf.txt", ["onoise_total", "rf_noise"])
+    if resistor["rf_noise"] <= 0:
         raise MeasureError("the feedback resistor makes no noise in .noise")
 
     results = {}

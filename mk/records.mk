@@ -37,13 +37,13 @@ mismatch:
 comma := ,
 
 # SWEEPS TABULATED BY records/sweep.py
-# $(call sweep,NAME,BENCH,CORNERS,AT,FIGURES,CAPTION,OPTIONS) runs signoff sim into build/records/NAME
+# $(call sweep,NAME,BENCH,CORNERS,AT,FIGURES,CAPTION,OPTIONS,CONFIG) runs signoff sim into build/records/NAME
 # and writes doc/NAME.md and doc/records/NAME.csv, naming the commit that the run started on. The table is written before signoff's
 # status is passed on, so a miss is recorded and still fails the target.
 define sweep
 	@mkdir -p $(RECORDS) doc/records
 	$(PYTHON) records/sweep.py commit > $(RECORDS)/$(1).commit
-	@{ signoff sim signoff/coqdiv8.toml $(2) --corner $(3) $(foreach setting,$(4),--at $(setting)) --samples 0 $(7) \
+	@{ signoff sim $(or $(8),signoff/coqdiv8.toml) $(2) --corner $(3) $(foreach setting,$(4),--at $(setting)) --samples 0 $(7) \
 		-j $(JOBS) --out $(RECORDS)/$(1); echo $$? > $(RECORDS)/$(1).status; } > $(RECORDS)/$(1).log 2>&1
 	$(PYTHON) records/sweep.py --bench $(2) --log $(RECORDS)/$(1).log --corners $(3) $(foreach setting,$(4),--at $(setting)) \
 		--figures $(5) --command "make $(1)" --caption "$(6)" --markdown doc/$(1).md --csv doc/records/$(1).csv \
@@ -52,7 +52,7 @@ endef
 
 MODEL_FIGURES := fmax_model_ghz,fmax_dividing_ghz,fmax_failing_ghz,fmax_error_pct,restore_ps,handover_master_ps,handover_slave_ps,slew_ps
 
-.PHONY: fmax_supply model_schematic power low_frequency noise_split fmax9 power_split
+.PHONY: fmax_supply model_schematic power low_frequency noise_split fmax9 power_split pd_cycle
 
 fmax_supply:
 	$(call sweep,fmax_supply,model,tt$(comma)ss_cold$(comma)ss_hot$(comma)ff_hot,vdd=1.62$(comma)1.8$(comma)1.98,$(MODEL_FIGURES),\
@@ -86,6 +86,13 @@ noise_split:
 fmax9:
 	$(call sweep,fmax9,div9,ss_cold$(comma)ss_hot,fin=1.0g$(comma)1.1g$(comma)1.2g$(comma)1.25g$(comma)1.3g$(comma)1.35g$(comma)1.4g$(comma)1.5g$(comma)1.6g,ratio$(comma)duty_pct,\
 		The divide-by-9 bench at the slow corners against input frequency$(comma) 600 mVpp$(comma) MC high$(comma) with the core from its extraction. A ratio other than 9 means the selector missed or added a step.)
+
+# PD rises and falls at eight phases spread over the output cycle and over the input period.
+PD_PHASES := 0$(comma)1.125$(comma)2.25$(comma)3.375$(comma)4.5$(comma)5.625$(comma)6.75$(comma)7.875
+pd_cycle:
+	$(call sweep,pd_cycle,pd_cycle,ss_cold$(comma)ff_hot,pd_phase=$(PD_PHASES) mc=0$(comma)1,pd_crossings$(comma)resume_ns$(comma)ratio,\
+		The power-down cycle at the slow and the leakage corner$(comma) 1.0 GHz at 600 mVpp$(comma) PD high for 100 ns from pd_phase input periods into the output cycle$(comma) MC low (mc=0) and high (mc=1)$(comma) with the drawn blocks from their extractions. resume_ns is the time from PD falling to the first of the whole periods that follow.,,records/coqdiv8_pd.toml)
+	@exit $$(cat $(RECORDS)/pd_cycle.status)
 
 # Each core block on a supply of its own, in the chain bench (MC low) and the divide-by-9 bench (MC high)
 # at tt, over the windows of their own power measures. A flat extraction has no blocks, so the core is

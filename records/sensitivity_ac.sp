@@ -9,9 +9,9 @@ vrf rf_source 0 dc 0 ac 1
 rsource rf_source rf_in 50
 
 * AMPLIFIER LOADED BY THE CORE
-xamp rf_in amp vdd 0 coqdiv8_inamp
+xamp rf_in 0 amp vdd 0 coqdiv8_inamp  ; PD low
 xcore amp d2 d4 d8 vdd 0 coqdiv8_core
-cwamp amp 0 8f  ; estimated wire from the amplifier to the core
+cwamp amp 0 0.6f  ; wire from the amplifier to the core, from the extracted macro
 
 .control
 save amp

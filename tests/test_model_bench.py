@@ -286,7 +286,7 @@ def test_fixture_is_spelled_out():
     lines = bench.expand(ROOT / "bench" / "fixture.inc")
     text = "\n".join(lines)
     assert "$ROOT" not in text
-    assert any(line.startswith("xdut rf_in sel0 sel1 test mc div_out") for line in lines)
+    assert any(line.startswith("xdut rf_in sel0 sel1 test mc pd div_out") for line in lines)
     assert ".ic v(xdut.xcore.q1)=0 v(xdut.xcore.qb1)={vdd}" in lines
     assert f".include {ROOT}/spice/coqdiv8.sp" in lines
 

@@ -76,7 +76,7 @@ def make_run(folder, rms=None, slews=None, offsets=None, rbody=1e-4):
     lines += [f"op4.{name} = {value:.10e}" for name, value in operating.items()]
     (folder / "noise_bias.txt").write_text("\n".join(lines) + "\n")
     (folder / "noise_rf.txt").write_text(
-        f"onoise_total = 1.4e-03\nonoise_total_r.xamp.xbias.xrf.rbody = {rbody:.10e}\n")
+        f"onoise_total = 1.4e-03\nrf_noise = {rbody:.10e}\n")
 
     for stage, name in zip(stages, ["noise_amp.txt", "noise_n1.txt", "noise_n2.txt", "noise_ck.txt"]):
         write_spectrum(folder / name, rms[stage])

@@ -1,0 +1,42 @@
+coqdiv8 wake from power-down, PD falls with 1.0 GHz at 600 mVpp running, seeded noise
+* KLU, as in bench/fixture.inc
+.option klu
+.param fin=1g vpk=0.3
+
+* PD FALL
+* The operating point is taken with PD high, the state that the macro settles
+* to in power-down. PD falls at a phase of the input given in input periods.
+.param pd_phase=0.75
+.param t_wake='10n+pd_phase/fin'
+
+* SUPPLIES
+vsupply vdd 0 {vdd}
+vloadsupply vddl 0 {vdd}
+
+* TEST LOW
+vtest test_source 0 0
+rtest test_source test 1k
+
+* VCO
+vrf rf_source 0 sin(0 {vpk} {fin})
+
+.include $ROOT/bench/macro.inc
+.include $ROOT/bench/sel00.inc
+.include $ROOT/bench/mc_low.inc
+
+vpd pd_source 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake+100p} 0)
+rpd pd_source pd 1k
+
+.include $ROOT/bench/latch_noise.inc
+
+* RUN LENGTH
+.param t_check='t_wake+0.3u'
+.param tstop='t_check+44/fin'
+.tran 40p {tstop} 0 40p
+.save v(div_out)
+
+* DIVIDE RATIO FROM 90 % RISING CROSSINGS, FROM 300 NS AFTER PD FALLS
+.meas tran t_first when v(div_out)='0.9*vdd' rise=1 td=t_check
+.meas tran t_last when v(div_out)='0.9*vdd' rise=5 td=t_check
+.meas tran ratio param='(t_last-t_first)/4*fin'
+.end

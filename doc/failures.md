@@ -292,3 +292,30 @@ an a-net by about 21 ps/fF, so the fix trims the a-nets: ck4m and ck4mb run on m
 gates sit beside the nand4, and a0, a1 and a3 run on past their last pin. The clean-clone CI of
 27474e8 gave every period within 0.021 of 8 or 9 at every corner (modulus_toggle_longest 9.0207
 at ss_cold), and the power at tt with MC high rose from 2.784 to 2.788 mW.
+
+## Feedback resistor extracted as a noiseless model (amplifier layout)
+The first drawing of Rf used 0.35 um wide segments of 29.6 um. Magic extracts a 0.35 um
+high-po resistor as the kit's res_high_po_0p35, while the schematic names res_high_po. The
+_0p35 model is built from behavioural resistors, which make no thermal noise in ngspice's
+.noise (a 1 pF low-pass read 30.6 uV rms through res_high_po and 0 through res_high_po_0p35),
+and it reads 66.9 kohm for the pair where res_high_po reads 59.4 kohm. Every bench on the
+extraction would have lost Rf's noise and seen 12.5 % more resistance. Rf is now drawn 0.36 um
+wide, which Magic extracts as res_high_po w=0.36, and two segments of 30.5 um give 59.3 kohm at
+tt, as the single 60 um segment of 0.35 um did. The noise bench sums the noise of both
+segments and refuses a run where it is zero.
+
+## Open node under a layout fault (macro benches)
+The first planted layout fault of the macro (the top plate's via3 array left out) left the
+capacitor's top plate with no DC path. ngspice's operating point failed on it, gmin and source
+stepping failed, and the transient operating point had not finished after 8 minutes at tt.
+Leaving out the amplifier's wire to the core did the same on the floating clock generator
+input. Every deck that includes bench/macro.inc now sets rshunt to 1e15 ohm (1 fA per volt),
+and the faulted run then finishes in under a minute with no DIV_OUT edge, so the row fails
+rather than the run timing out.
+
+## Taps to the output select blocked in the core (macro layout)
+The core's d4 tap is a met1 strip under the met3 line of a stage-2 phase, and the met2 beside
+it carries the tap inverter's input, so no via stack fits on the strip. d4 leaves on met2 for
+1.05 um to the right, where met2 and met3 are free, and climbs there. The pd wire to the
+amplifier first ran 0.65 um below the capacitor's bottom plate, which KLayout (capm.2b_a,
+1.2 um) and Magic (capm.11, 1.34 um) refused; it now runs 1.65 um below.
