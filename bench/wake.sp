@@ -5,8 +5,10 @@ coqdiv8 wake from power-down, PD falls with 1.0 GHz at 600 mVpp running, seeded 
 
 * PD FALL
 * The operating point is taken with PD high, the state that the macro settles
-* to in power-down. PD falls at a phase of the input given in input periods.
-.param pd_phase=0.75
+* to in power-down. PD falls half an input period into a cycle, the phase of
+* the latest resume in the power-down cycles at ss_cold and ff_hot with MC low
+* (doc/pd_cycle.md, 136.9 ns at ff_hot).
+.param pd_phase=0.5
 .param t_wake='10n+pd_phase/fin'
 
 * SUPPLIES

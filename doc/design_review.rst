@@ -219,8 +219,10 @@ table keeps each finding with the test or run that now covers it.
      - medium
      - The floor at ss_hot is held at or below -150.3 dBc/Hz with its margin in the README,
        and amplifier and clock generator width may buy it back up to 2.9 mW at tt.
-     - Project row noise_floor_hot at ss_hot, and row divide_0g9_250mv at ss_cold. The drawn
-       amplifier's wiring on amp is not yet in any figure, because the amplifier is not drawn.
+     - Project row noise_floor_hot at ss_hot, and row divide_0g9_250mv at ss_cold, both with
+       the amplifier drawn and extracted and the noise bench's amp carrying its extracted wire.
+       The floor is -151.20 dBc/Hz at ss_hot with no width added, and the gain at 0.9 GHz and
+       ss_cold 3.53.
    * - R24
      - Narrowing the first restorer's input pair to lighten q1 would raise its decision time
        at ss_cold to about 630 ps and fail divide_1g0, because the pair costs q1 only about
@@ -236,15 +238,17 @@ table keeps each finding with the test or run that now covers it.
        high-pass corner only falls.
      - minor
      - The switch goes at the in end of Rf, at most a fifth of Rf at ss_cold with body bias.
-     - Not built yet: the power-down mode is not in the design. inamp_startup at every corner
-       is the row that will cover it.
+     - The switch is a low-Vt pair (4 um each side) at the in end of Rf. Project row pd_switch
+       holds its resistance at the bias point to at most 0.2 of Rf at every corner (0.026 at
+       ss_cold), and inamp_startup (54 to 169 ns) and highpass_corner hold with it.
    * - R26
      - The loop-gain bench breaks the loop between the amplifier's two subcircuits, which a
        flat extraction of one drawn cell would not have.
      - minor
      - The amplifier is to be drawn as two leaf cells, bias network and inverter.
-     - Not built yet: the amplifier is not drawn. inamp_stability on the extracted amplifier
-       will cover it.
+     - The amplifier is drawn as the two leaf cells coqdiv8_inamp_bias and coqdiv8_inamp_inv,
+       listed with their layouts, and inamp_stability breaks the loop between their extractions
+       (phase margin 90.1 to 96.8 deg).
    * - R27
      - The chain divides at 1.55 GHz and fails at 1.7 GHz at both slow corners, yet no row
        looks above 1.2 GHz. The planted slip restore_pair (restorer input pair at 0.42 um)

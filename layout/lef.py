@@ -71,10 +71,7 @@ def abstract(gds, pins):
     for pin in pins:
         use = SUPPLIES.get(pin, "SIGNAL")
         direction = "INOUT" if pin in SUPPLIES else "OUTPUT" if pin in OUTPUTS else "INPUT"
-        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;"]
-        if pin in SUPPLIES:
-            lines.append("    SHAPE ABUTMENT ;")
-        lines.append("    PORT")
+        lines += [f"  PIN {pin}", f"    DIRECTION {direction} ;", f"    USE {use} ;", "    PORT"]
         for layer, region in found[pin]:
             lines += rect_lines(layer, rectangles(region.merged()), dbu)
         lines += ["    END", f"  END {pin}"]

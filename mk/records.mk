@@ -88,9 +88,10 @@ fmax9:
 		The divide-by-9 bench at the slow corners against input frequency$(comma) 600 mVpp$(comma) MC high$(comma) with the core from its extraction. A ratio other than 9 means the selector missed or added a step.)
 
 # PD rises and falls at eight phases spread over the output cycle and over the input period.
-PD_PHASES := 0$(comma)1.125$(comma)2.25$(comma)3.375$(comma)4.5$(comma)5.625$(comma)6.75$(comma)7.875
+# The settings are named in the order and form that signoff prints them.
+PD_PHASES := 0.0$(comma)1.125$(comma)2.25$(comma)3.375$(comma)4.5$(comma)5.625$(comma)6.75$(comma)7.875
 pd_cycle:
-	$(call sweep,pd_cycle,pd_cycle,ss_cold$(comma)ff_hot,pd_phase=$(PD_PHASES) mc=0$(comma)1,pd_crossings$(comma)resume_ns$(comma)ratio,\
+	$(call sweep,pd_cycle,pd_cycle,ss_cold$(comma)ff_hot,mc=0.0$(comma)1.0 pd_phase=$(PD_PHASES),pd_crossings$(comma)resume_ns$(comma)ratio,\
 		The power-down cycle at the slow and the leakage corner$(comma) 1.0 GHz at 600 mVpp$(comma) PD high for 100 ns from pd_phase input periods into the output cycle$(comma) MC low (mc=0) and high (mc=1)$(comma) with the drawn blocks from their extractions. resume_ns is the time from PD falling to the first of the whole periods that follow.,,records/coqdiv8_pd.toml)
 	@exit $$(cat $(RECORDS)/pd_cycle.status)
 
