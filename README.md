@@ -68,7 +68,7 @@ PASS is defined with MC low.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit CIREV named at the end of this
+The figures below come from the clean-clone CI run of commit 04e3de9 named at the end of this
 section. Every chain-level figure simulates the four drawn blocks (the amplifier's bias network
 and inverter, the core, the output select) from their extractions, capacitance only, with the
 wires between the blocks estimated from the extraction of the whole macro. The row
@@ -153,7 +153,19 @@ added. The power at tt is 2.73 mW with MC low and 2.76 mW with MC high, 32 and 3
 with the amplifier and the output select on their schematics. The power split by block was not
 run on the drawn blocks.
 
-CIRUN
+The clean-clone CI run (`bash .ci/run` with CI=true, an empty HOME and ../shared beside it) on
+commit 04e3de9 ended with exit 0 in 1470 s (24.5 minutes) of wall time on 8 cores. It printed 218
+passed for the tests of the measurement and layout code, SIGNOFF OPEN for signoff/coqdiv8.toml
+(lock, 45 of 45 specification and project items, 3 of 4 planted faults, the fourth a listed
+miss), SIGNOFF PASS for signoff/coqdiv8_core.toml (lock, DRC, LVS, extraction, 3 of 3 items and
+3 of 3 planted faults) and SIGNOFF PASS for signoff/coqdiv8_macro.toml (lock, DRC, LVS,
+extraction, LEF, 2 of 2 items and 1 of 1 planted fault), and gave the row figures above. Later
+commits change only README.md and doc/.
+
+signoff/pending lists three items. The planted fault restore_pair is no longer caught by
+divide_1g0, and the same patch is caught by fmax_margin (below). Design review R29 belongs to
+the model of the failing mechanism and R30 to the records on the whole macro, neither of which
+is built yet.
 
 ### CI time
 
@@ -183,25 +195,35 @@ These changes brought it under the 25 minutes held for this mode, with no row, c
   so the core's configuration fills the cores that the models configuration's faults check leaves
   idle.
 
+Drawing the amplifier and the output select, and the power-down benches, took the clean-clone
+run from 1208 s to 1470 s. The bench time grew from 7004 to 9818 s. The new wake bench (four
+runs of 0.36 us at 40 ps) took 1037 s and pd 127 s, and most other benches took longer (hold
+471 to 807 s, noise 514 to 698 s, duty 997 to 1237 s), with the drawn blocks' extractions (24
+inverter fingers, 57 output-select devices and their capacitors) in every chain-level run and a
+third configuration sharing the cores. The two causes were not separated. The macro's own
+configuration runs beside the other two.
+
 Bench time below is the sum over a bench's runs of the time from the first to the last file
 written in each run folder. Every column comes from a clean-clone run of `bash .ci/run` on this
 8-core machine.
 
-| | fb35632 (divide-by-8) | 177e598 | e894aeb |
-|---|---|---|---|
-| CI wall time | 1059 s | 1968 s | 1208 s |
-| specification check of coqdiv8 (wall) | 420 s | 1405 s | 965 s |
-| faults check of coqdiv8 (wall) | 577 s | 547 s | 229 s |
-| coqdiv8_core, whole (wall, beside coqdiv8 from 177e598) | | | 240 s |
-| model bench, 4 runs | 658 s | 1454 s | 463 s |
-| startup bench, 4 runs | 337 s | 863 s | 1067 s |
-| startup9 bench, 4 runs | | 789 s | 999 s |
-| duty bench, 34 runs | 493 s | 1271 s | 997 s |
-| selftest bench, 1 run | 321 s | 896 s | 626 s |
-| noise bench, 3 runs | 436 s | 869 s | 514 s |
-| hold bench, 4 runs | 294 s | 1284 s | 471 s |
-| margin bench, 24 runs | 422 s | 1116 s | 340 s |
-| every bench of coqdiv8 | 3466 s | 11120 s | 7004 s |
+| | fb35632 (divide-by-8) | 177e598 | e894aeb | 04e3de9 (whole macro drawn) |
+|---|---|---|---|---|
+| CI wall time | 1059 s | 1968 s | 1208 s | 1470 s |
+| specification check of coqdiv8 (wall) | 420 s | 1405 s | 965 s | 1202 s |
+| faults check of coqdiv8 (wall) | 577 s | 547 s | 229 s | 249 s |
+| coqdiv8_core, whole (wall, beside coqdiv8 from 177e598) | | | 240 s | 338 s |
+| coqdiv8_macro, whole (wall, beside the others) | | | | 279 s |
+| model bench, 4 runs | 658 s | 1454 s | 463 s | 446 s |
+| startup bench, 4 runs | 337 s | 863 s | 1067 s | 1104 s |
+| startup9 bench, 4 runs | | 789 s | 999 s | 1239 s |
+| duty bench, 34 runs | 493 s | 1271 s | 997 s | 1237 s |
+| wake bench, 4 runs | | | | 1037 s |
+| selftest bench, 1 run | 321 s | 896 s | 626 s | 752 s |
+| noise bench, 3 runs | 436 s | 869 s | 514 s | 698 s |
+| hold bench, 4 runs | 294 s | 1284 s | 471 s | 807 s |
+| margin bench, 24 runs | 422 s | 1116 s | 340 s | 442 s |
+| every bench of coqdiv8 | 3466 s | 11120 s | 7004 s | 9818 s |
 
 Runs on this machine vary by about 10 %, and bench times grow when more runs share the cores, as
 they do while the two configurations overlap.

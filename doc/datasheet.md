@@ -42,7 +42,7 @@ extraction. No figure is measured on silicon.
 
 ## Results at the sign-off corners
 
-From the clean-clone CI run of commit CIREV named in the README. The corners are tt (1.8 V,
+From the clean-clone CI run of commit 04e3de9 named in the README. The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot
 (1.98 V, 85 C, passives high). MC and PD are low except in the divide-by-9 and power-down rows.
 "Extracted blocks" is the four drawn blocks from their own extractions with estimated wires
