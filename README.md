@@ -487,7 +487,7 @@ failing item stands on the list in signoff/pending, with its reason and best fig
 
 | tool | used for |
 |---|---|
-| signoff | the sign-off: benches at every corner, mismatch, limits, DRC, LVS and extraction |
+| signoff | the sign-off: benches at every corner, mismatch, limits, DRC, LVS, extraction and the LEF check |
 | ngspice 45 with XSPICE d_cosim | every bench |
 | Icarus Verilog 13 | the window counter inside d_cosim |
 | KLayout with its Python module | the layout scripts, the LEF abstract, the pictures and the kit's DRC deck |
