@@ -1,20 +1,11 @@
 coqdiv8 power-down, PD high, 1.0 GHz at 600 mVpp
-* KLU, as in bench/fixture.inc
-.option klu
 .param fin=1g vpk=0.3
-
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vloadsupply vddl 0 {vdd}
-
-* TEST LOW
-vtest test_source 0 0
-rtest test_source test 1k
 
 * VCO
 vrf rf_source 0 sin(0 {vpk} {fin})
 
-.include $ROOT/bench/macro.inc
+* SUPPLIES, TEST LOW, MACRO
+.include $ROOT/bench/powered.inc
 .include $ROOT/bench/sel00.inc
 .include $ROOT/bench/mc_low.inc
 

@@ -1,6 +1,4 @@
 coqdiv8 wake from power-down, PD falls with 1.0 GHz at 600 mVpp running, seeded noise
-* KLU, as in bench/fixture.inc
-.option klu
 .param fin=1g vpk=0.3
 
 * PD FALL
@@ -11,18 +9,12 @@ coqdiv8 wake from power-down, PD falls with 1.0 GHz at 600 mVpp running, seeded 
 .param pd_phase=0.5
 .param t_wake='10n+pd_phase/fin'
 
-* SUPPLIES
-vsupply vdd 0 {vdd}
-vloadsupply vddl 0 {vdd}
-
-* TEST LOW
-vtest test_source 0 0
-rtest test_source test 1k
-
 * VCO
 vrf rf_source 0 sin(0 {vpk} {fin})
 
-.include $ROOT/bench/macro.inc
+* SUPPLIES, TEST LOW, MACRO
+* No latch start state: the operating point with PD high sets it.
+.include $ROOT/bench/powered.inc
 .include $ROOT/bench/sel00.inc
 .include $ROOT/bench/mc_low.inc
 

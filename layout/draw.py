@@ -6,7 +6,7 @@ LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "npc": (95, 20),
     "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
     "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "lvtn": (125, 44), "met1_label": (68, 5),
-    "met2_label": (69, 5),
+    "met2_label": (69, 5), "via3": (70, 44), "met4": (71, 20), "met3_label": (70, 5),
 }
 
 PITCH = 0.45    # gate pitch, a 0.30 um contacted source or drain between 0.15 um gates
@@ -52,6 +52,13 @@ def via2(cell, x, y):
     rect(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     rect(cell, "met2", x - 0.14, y - 0.185, x + 0.14, y + 0.185)
     rect(cell, "met3", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+
+
+def via3(cell, x, y, met3=0.19, met4=0.19):
+    # met3 and met4 are the half widths of the pads
+    rect(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    rect(cell, "met3", x - met3, y - met3, x + met3, y + met3)
+    rect(cell, "met4", x - met4, y - met4, x + met4, y + met4)
 
 
 def label(cell, layer, text, x, y):

@@ -4,12 +4,11 @@ import sys
 import klayout.db as db
 
 from draw import (L, diffusion_contacts, gate_y, hwire, label, layout, mcon, mos, pad, rect, row, snap, via, via2,
-                  vwire)
+                  via3, vwire)
 
 # LAYERS
 L.update({name: layout.layer(*number) for name, number in {
-    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "rpm": (86, 20), "poly_res": (66, 13),
-    "met3_label": (70, 5),
+    "capm": (89, 44), "rpm": (86, 20), "poly_res": (66, 13),
 }.items()})
 
 # SIZES
@@ -98,12 +97,6 @@ def inverter():
 
 
 # BIAS NETWORK
-def via3(cell, x, y):
-    rect(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    rect(cell, "met3", x - 0.275, y - 0.275, x + 0.275, y + 0.275)
-    rect(cell, "met4", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
-
-
 def resistor(cell, x, y):
     # Straight segment with a head at each end. Magic takes the body marker's length for l, and the li of each
     # head reaches 0.08 um over the body as Magic's own contact does.
@@ -219,7 +212,7 @@ def bias_network(joins):
     pad(cell, x_in, y_in)
     via(cell, x_in, y_in)
     via2(cell, x_in, y_in)
-    via3(cell, x_in, y_in)
+    via3(cell, x_in, y_in, met3=0.275, met4=0.165)
     hwire(cell, "met4", spine, x_in + 0.165, y_in, 0.33)
     hwire(cell, "met2", x_in, right, y_in)
 

@@ -358,7 +358,7 @@ plots from the tables in doc/records.
 
 ## Layout
 
-The whole macro is drawn, 113.21 x 64.835 um (7340 um2), with every block in its own klayout.db
+The whole macro is drawn, 113.22 x 64.835 um (7341 um2), with every block in its own klayout.db
 script and a top cell that places them (layout/top.py, build/gds/coqdiv8.gds). The core sits on
 the right, the amplifier on the upper left with its output level with the core's amp input, and
 the output select below the amplifier on the bottom edge. Between the amplifier and the core two
@@ -374,7 +374,7 @@ doc/coqdiv8_layout.png and doc/coqdiv8_core_layout.png from the GDS.
 
 | block | script | size | drawn |
 |---|---|---|---|
-| amplifier, bias network | layout/inamp.py | 47.27 x 37.84 um | 3 pF cap_mim_m3_1 (40 x 37.5 um), Rf in two straight res_high_po segments of 0.36 x 30.5 um, the power-down switches and the pd inverter in one row |
+| amplifier, bias network | layout/inamp.py | 47.28 x 37.84 um | 3 pF cap_mim_m3_1 (40 x 37.5 um), Rf in two straight res_high_po segments of 0.36 x 30.5 um, the power-down switches and the pd inverter in one row |
 | amplifier, inverter | layout/inamp.py | 9.14 x 11.96 um | 12 fingers each side, drains shared, abutting the bias network |
 | core | layout/core.py | 52.8 x 56.95 um | as before (below) |
 | output select | layout/outmux.py | 33.11 x 8.92 um | kit cells in one row from the kit's GDS, with the transmission gates, the d8 buffer, the park PMOS and the driver in a row of their own |
@@ -384,15 +384,15 @@ The pins are on the bottom edge but for RF_IN, in um from the macro's lower left
 | pin | metal | x | y |
 |---|---|---|---|
 | RF_IN | met3 | 0 to 1.0 | 45.305 to 46.305 |
-| SEL1 | met2 | 23.695 to 23.895 | 0 to 0.4 |
-| SEL0 | met2 | 25.75 to 25.95 | 0 to 0.4 |
-| PD | met2 | 39.335 to 39.535 | 0 to 0.4 |
-| TEST | met2 | 43.475 to 43.675 | 0 to 0.4 |
-| CNT_CLK | met2 | 45.1 to 45.3 | 0 to 0.4 |
-| DIV_OUT | met2 | 54.61 to 54.81 | 0 to 0.4 |
-| VSS | met3 | 57.01 to 58.01 | 0 to 41.96 |
-| VDD | met3 | 58.81 to 59.81 | 0 to 41.96 |
-| MC | met2 | 94.38 to 94.58 | 0 to 0.4 |
+| SEL1 | met2 | 23.705 to 23.905 | 0 to 0.4 |
+| SEL0 | met2 | 25.76 to 25.96 | 0 to 0.4 |
+| PD | met2 | 39.345 to 39.545 | 0 to 0.4 |
+| TEST | met2 | 43.485 to 43.685 | 0 to 0.4 |
+| CNT_CLK | met2 | 45.11 to 45.31 | 0 to 0.4 |
+| DIV_OUT | met2 | 54.62 to 54.82 | 0 to 0.4 |
+| VSS | met3 | 57.02 to 58.02 | 0 to 41.96 |
+| VDD | met3 | 58.82 to 59.82 | 0 to 41.96 |
+| MC | met2 | 94.39 to 94.59 | 0 to 0.4 |
 
 Magic extracts a 0.35 um wide high-po resistor as the kit's res_high_po_0p35, whose model makes
 no thermal noise in .noise and reads 12.5 % higher than res_high_po, so Rf is drawn 0.36 um wide

@@ -174,7 +174,7 @@ its next clock edge, and ff_hot is the corner where that droop is fastest. The c
 divided at 5 MHz at ff_hot, the lowest frequency simulated, with 270 mV of hold margin on
 stage 3 (`make low_frequency`, doc/low_frequency.md, run on commit f80b2d1, before stage 1 was
 widened and the input pairs became low Vt, and not run again). Stage 3's hold margin at 200 MHz
-and ff_hot is 489 mV on the present core, as it was then, and 464 mV with MC high, whose step
+and ff_hot is 488 mV with every block drawn, against 489 mV then, and 464 mV with MC high, whose step
 holds stage 3 for three input periods. The margin falls by
 about 40 mV for each halving of the input frequency, from 471 mV at 150 MHz. Below 5 MHz the
 amplifier's high-pass corner (5.1 MHz at ff_hot) also cuts the amplitude at the clock generator.
@@ -227,7 +227,7 @@ takes the divide-by-8 output of the 1.6 GHz stretch input (200 MHz) with timing 
 - DIV_OUT was simulated with one flip-flop clock pin and 10 fF of wire. Other loads were not
   simulated.
 - TEST is asynchronous to both clocks. A runt on CNT_CLK when TEST changes is ignored.
-- The macro measures 113.21 x 64.835 um and uses metal 1 to 4, with the pins on the bottom edge
+- The macro measures 113.22 x 64.835 um and uses metal 1 to 4, with the pins on the bottom edge
   but RF_IN, which is on met3 at the left edge (README, Layout, has every pin's position). The
   LEF abstract is build/lef/coqdiv8.lef, written by `make layout`. The window counter is a
   separate standard-cell block with its own GDS and LEF from the flow.

@@ -319,3 +319,10 @@ it carries the tap inverter's input, so no via stack fits on the strip. d4 leave
 1.05 um to the right, where met2 and met3 are free, and climbs there. The pd wire to the
 amplifier first ran 0.65 um below the capacitor's bottom plate, which KLayout (capm.2b_a,
 1.2 um) and Magic (capm.11, 1.34 um) refused; it now runs 1.65 um below.
+
+## Block widths written into the top cell (macro layout)
+The first top-cell script placed the amplifier's two cells from widths typed into it. When Rf
+went from 0.35 to 0.36 um wide, the bias network grew by 0.01 um and overlapped the inverter by
+that much. DRC and LVS still passed, because the overlapping shapes were the same nets, but the
+macro was 0.01 um narrower than its blocks. The script now takes each block's width and the
+positions of the ports it joins from the blocks' GDS, and the macro is 113.22 um wide.
