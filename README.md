@@ -68,7 +68,7 @@ PASS is defined with MC low.
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 04e3de9 named at the end of this
+The figures below come from the clean-clone CI run of commit e96238e named at the end of this
 section. Every chain-level figure simulates the four drawn blocks (the amplifier's bias network
 and inverter, the core, the output select) from their extractions, capacitance only, with the
 wires between the blocks estimated from the extraction of the whole macro. The row
@@ -80,7 +80,7 @@ doc/datasheet.md presents the same figures for the engineer who integrates the m
 |---|---|---|---|---|---|---|---|
 | function_tt, divide by 8 at 1.0 GHz, 600 mVpp | chain | 7.99 to 8.01 | 8.0006 | | | | met, extracted blocks |
 | divide_1g0, the same at every corner | chain | 7.99 to 8.01 | 8.0006 | 8.0025 | 8.0003 | 8.0005 | met, extracted blocks |
-| macro_divide_1g0, the whole macro (own configuration) | chain | 7.99 to 8.01 | 8.0005 | 8.0030 | 8.0003 | 8.0005 | met, extracted macro |
+| macro_divide_1g0, the whole macro (own configuration) | chain | 7.99 to 8.01 | 8.0002 | 8.0022 | 8.0003 | 8.0005 | met, extracted macro |
 | core_divide_1g0, the core alone, MC low (own configuration) | core | 7.99 to 8.01 | 8.0000 | 8.0000 | 8.0000 | 8.0000 | met, extracted core |
 | divide_1g2 (own row), 1.2 GHz, 600 mVpp | margin | 7.99 to 8.01 | 8.0001 | 7.9998 | 8.0002 | 7.9980 | met, extracted blocks |
 | divide_1g2_mismatch (own row), 10 samples | margin | 7.99 to 8.01 | | 7.9986 to 8.0050 | 7.9999 to 8.0004 | | met, extracted blocks |
@@ -154,13 +154,15 @@ with the amplifier and the output select on their schematics. The power split by
 run on the drawn blocks.
 
 The clean-clone CI run (`bash .ci/run` with CI=true, an empty HOME and ../shared beside it) on
-commit 04e3de9 ended with exit 0 in 1470 s (24.5 minutes) of wall time on 8 cores. It printed 218
+commit e96238e ended with exit 0 in 1401 s (23.4 minutes) of wall time on 8 cores. It printed 218
 passed for the tests of the measurement and layout code, SIGNOFF OPEN for signoff/coqdiv8.toml
 (lock, 45 of 45 specification and project items, 3 of 4 planted faults, the fourth a listed
 miss), SIGNOFF PASS for signoff/coqdiv8_core.toml (lock, DRC, LVS, extraction, 3 of 3 items and
 3 of 3 planted faults) and SIGNOFF PASS for signoff/coqdiv8_macro.toml (lock, DRC, LVS,
-extraction, LEF, 2 of 2 items and 1 of 1 planted fault), and gave the row figures above. Later
-commits change only README.md and doc/.
+extraction, LEF, 2 of 2 items and 1 of 1 planted fault), and gave the row figures above. An
+earlier clean-clone run of 04e3de9, before the top cell took the blocks' widths from their GDS
+(doc/failures.md), took 1470 s and gave the same figures but for the whole macro's ratio (8.0005,
+8.0030, 8.0003 and 8.0005). Later commits change only README.md and doc/.
 
 signoff/pending lists three items. The planted fault restore_pair is no longer caught by
 divide_1g0, and the same patch is caught by fmax_margin (below). Design review R29 belongs to
@@ -196,9 +198,9 @@ These changes brought it under the 25 minutes held for this mode, with no row, c
   idle.
 
 Drawing the amplifier and the output select, and the power-down benches, took the clean-clone
-run from 1208 s to 1470 s. The bench time grew from 7004 to 9818 s. The new wake bench (four
-runs of 0.36 us at 40 ps) took 1037 s and pd 127 s, and most other benches took longer (hold
-471 to 807 s, noise 514 to 698 s, duty 997 to 1237 s), with the drawn blocks' extractions (24
+run from 1208 s to 1401 s. The bench time grew from 7004 to 9787 s. The new wake bench (four
+runs of 0.36 us at 40 ps) took 885 s and pd 116 s, and most other benches took longer (hold
+471 to 805 s, noise 514 to 706 s, duty 997 to 1159 s), with the drawn blocks' extractions (24
 inverter fingers, 57 output-select devices and their capacitors) in every chain-level run and a
 third configuration sharing the cores. The two causes were not separated. The macro's own
 configuration runs beside the other two.
@@ -207,23 +209,23 @@ Bench time below is the sum over a bench's runs of the time from the first to th
 written in each run folder. Every column comes from a clean-clone run of `bash .ci/run` on this
 8-core machine.
 
-| | fb35632 (divide-by-8) | 177e598 | e894aeb | 04e3de9 (whole macro drawn) |
+| | fb35632 (divide-by-8) | 177e598 | e894aeb | e96238e (whole macro drawn) |
 |---|---|---|---|---|
-| CI wall time | 1059 s | 1968 s | 1208 s | 1470 s |
-| specification check of coqdiv8 (wall) | 420 s | 1405 s | 965 s | 1202 s |
-| faults check of coqdiv8 (wall) | 577 s | 547 s | 229 s | 249 s |
-| coqdiv8_core, whole (wall, beside coqdiv8 from 177e598) | | | 240 s | 338 s |
-| coqdiv8_macro, whole (wall, beside the others) | | | | 279 s |
-| model bench, 4 runs | 658 s | 1454 s | 463 s | 446 s |
-| startup bench, 4 runs | 337 s | 863 s | 1067 s | 1104 s |
-| startup9 bench, 4 runs | | 789 s | 999 s | 1239 s |
-| duty bench, 34 runs | 493 s | 1271 s | 997 s | 1237 s |
-| wake bench, 4 runs | | | | 1037 s |
-| selftest bench, 1 run | 321 s | 896 s | 626 s | 752 s |
-| noise bench, 3 runs | 436 s | 869 s | 514 s | 698 s |
-| hold bench, 4 runs | 294 s | 1284 s | 471 s | 807 s |
-| margin bench, 24 runs | 422 s | 1116 s | 340 s | 442 s |
-| every bench of coqdiv8 | 3466 s | 11120 s | 7004 s | 9818 s |
+| CI wall time | 1059 s | 1968 s | 1208 s | 1401 s |
+| specification check of coqdiv8 (wall) | 420 s | 1405 s | 965 s | 1201 s |
+| faults check of coqdiv8 (wall) | 577 s | 547 s | 229 s | 181 s |
+| coqdiv8_core, whole (wall, beside coqdiv8 from 177e598) | | | 240 s | 353 s |
+| coqdiv8_macro, whole (wall, beside the others) | | | | 293 s |
+| model bench, 4 runs | 658 s | 1454 s | 463 s | 565 s |
+| startup bench, 4 runs | 337 s | 863 s | 1067 s | 1225 s |
+| startup9 bench, 4 runs | | 789 s | 999 s | 1144 s |
+| duty bench, 34 runs | 493 s | 1271 s | 997 s | 1159 s |
+| wake bench, 4 runs | | | | 885 s |
+| selftest bench, 1 run | 321 s | 896 s | 626 s | 760 s |
+| noise bench, 3 runs | 436 s | 869 s | 514 s | 706 s |
+| hold bench, 4 runs | 294 s | 1284 s | 471 s | 805 s |
+| margin bench, 24 runs | 422 s | 1116 s | 340 s | 440 s |
+| every bench of coqdiv8 | 3466 s | 11120 s | 7004 s | 9787 s |
 
 Runs on this machine vary by about 10 %, and bench times grow when more runs share the cores, as
 they do while the two configurations overlap.

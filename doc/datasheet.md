@@ -42,7 +42,7 @@ extraction. No figure is measured on silicon.
 
 ## Results at the sign-off corners
 
-From the clean-clone CI run of commit 04e3de9 named in the README. The corners are tt (1.8 V,
+From the clean-clone CI run of commit e96238e named in the README. The corners are tt (1.8 V,
 27 C), ss_cold (1.62 V, -40 C, passives low), ss_hot (1.62 V, 85 C, passives high) and ff_hot
 (1.98 V, 85 C, passives high). MC and PD are low except in the divide-by-9 and power-down rows.
 "Extracted blocks" is the four drawn blocks from their own extractions with estimated wires
@@ -51,7 +51,7 @@ between them.
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | simulated |
 |---|---|---|---|---|---|---|
 | divide ratio at 1.0 GHz, 600 mVpp | 7.99 to 8.01 | 8.0006 | 8.0025 | 8.0003 | 8.0005 | extracted blocks |
-| divide ratio at 1.0 GHz, 600 mVpp, whole macro | 7.99 to 8.01 | 8.0005 | 8.0030 | 8.0003 | 8.0005 | extracted macro |
+| divide ratio at 1.0 GHz, 600 mVpp, whole macro | 7.99 to 8.01 | 8.0002 | 8.0022 | 8.0003 | 8.0005 | extracted macro |
 | divide ratio at 1.2 GHz, 600 mVpp | 7.99 to 8.01 | 8.0001 | 7.9998 | 8.0002 | 7.9980 | extracted blocks |
 | divide ratio at 1.2 GHz over 10 mismatch samples | 7.99 to 8.01 | | 7.9986 to 8.0050 | 7.9999 to 8.0004 | | extracted blocks |
 | divide ratio at 0.9 GHz, 250 mVpp | 7.99 to 8.01 | 8.0008 | 7.9997 | 8.0003 | 7.9976 | extracted blocks |
