@@ -101,7 +101,7 @@ doc/datasheet.md presents the same figures for the engineer who integrates the m
 | low-frequency gain A (printed) | inamp_ac | | 11.94 | 13.52 | 15.44 | 8.65 | extracted amplifier |
 | gain at 0.9 GHz (printed) | inamp_ac | | 9.97 | 3.53 | 10.75 | 7.80 | extracted amplifier, extracted core as load |
 | inamp_stability, phase margin | inamp_loop | 45 deg | 94.9 deg | 90.1 deg | 93.4 deg | 96.8 deg | met, extracted amplifier halves |
-| inamp_startup, bias within 10 mV | inamp_start | 1000 ns | 96 ns | 54 ns | 132 ns | 169 ns | met, extracted amplifier |
+| inamp_startup, bias within 10 mV after a 100 ns ramp | inamp_start | 1000 ns | 96 ns | 54 ns | 132 ns | 169 ns | met, extracted amplifier |
 | model_fmax, the model's error against the transistors | model | 10 % | 1.27 % | 5.88 % | 3.90 % | 3.90 % | met, model against extracted blocks |
 | fmax of the model (printed) | model | | 2.684 GHz | 1.556 GHz | 1.723 GHz | 3.839 GHz | model |
 | fmax of the transistors, middle of the last bracket (printed) | model | | 2.650 GHz | 1.654 GHz | 1.658 GHz | 3.695 GHz | extracted blocks |

@@ -71,7 +71,7 @@ between them.
 | amplifier high-pass corner | 20 MHz | 9.8 MHz | 13.5 MHz | 9.4 MHz | 5.6 MHz | extracted amplifier |
 | amplifier gain at 0.9 GHz | 4 at ss_cold (plan) | 9.97 | 3.53 | 10.75 | 7.80 | extracted amplifier, extracted core as load |
 | amplifier loop phase margin | 45 deg | 94.9 deg | 90.1 deg | 93.4 deg | 96.8 deg | extracted amplifier halves |
-| amplifier bias settling after the supply ramp | 1000 ns | 96 ns | 54 ns | 132 ns | 169 ns | extracted amplifier |
+| amplifier bias settling after a 100 ns supply ramp | 1000 ns | 96 ns | 54 ns | 132 ns | 169 ns | extracted amplifier |
 | divide ratio from 400 ns after a supply ramp, no initial state | 7.99 to 8.01 | 7.9990 | 7.9981 | 8.0004 | 8.0006 | extracted blocks |
 | DIV_OUT with SEL 01, 10, 11 at 1.0 GHz | 2, 4 and 8 | 2.0001, 4.0008, 8.0003 | 2.0004, 4.0001, 8.0005 | 2.0001, 4.0001, 8.0001 | 2.0001, 3.9991, 8.0001 | extracted blocks |
 | idle current, no input, PD low | 1.65 mA at tt | 1.32 mA | 0.045 mA | 0.54 mA | 5.26 mA | extracted blocks |
@@ -185,9 +185,10 @@ Lower frequencies were not simulated, because the 5 MHz run alone took 27 minute
 ![noise floor by stage](noise_split.png)
 
 The additive phase-noise floor is an estimate from .noise of each stage at its switching point,
-divided by that node's slew from a 1 GHz transient, because ngspice has no periodic noise
-analysis. It is -155.06, -153.12 and -151.20 dBc/Hz at tt, ss_cold and ss_hot in the CI run
-above, with the amplifier drawn, and was -154.7, -152.9 and -150.4 dBc/Hz on the divide-by-8 core (`make noise_split`,
+with the stage's output noise integrated from 10 MHz to 10 GHz and divided by that node's slew
+from a 1 GHz transient, because ngspice has no periodic noise analysis. The flicker noise below
+10 MHz, which sets the close-in phase noise and not the floor, is not in the figure. It is
+-155.06, -153.12 and -151.20 dBc/Hz at tt, ss_cold and ss_hot in the CI run above, with the amplifier drawn, and was -154.7, -152.9 and -150.4 dBc/Hz on the divide-by-8 core (`make noise_split`,
 doc/noise_split.md, run on commit 8767c8d, whose split by stage the plot shows), against the specification's -150 dBc/Hz and the
 -150.3 dBc/Hz that the project holds at ss_hot. The amplifier contributes the largest share at
 every corner (62 to 93 fs of 92 to 151 fs on that core). The -155 dBc/Hz stretch floor is met
@@ -223,7 +224,8 @@ takes the divide-by-8 output of the 1.6 GHz stretch input (200 MHz) with timing 
   chain divides by 8 (MC low) or 9 (MC high) over the four output periods that follow 400 ns at
   every corner.
 - The amplifier biases itself through its feedback resistor (59 kohm of res_high_po at tt) and
-  settles within 169 ns of the supply ramp at every corner.
+  settles within 169 ns of the end of a 100 ns supply ramp at every corner. A faster ramp settles
+  later, so the 169 ns does not hold for a faster power-up.
 - DIV_OUT was simulated with one flip-flop clock pin and 10 fF of wire. Other loads were not
   simulated.
 - TEST is asynchronous to both clocks. A runt on CNT_CLK when TEST changes is ignored.
