@@ -162,7 +162,10 @@ miss), SIGNOFF PASS for signoff/coqdiv8_core.toml (lock, DRC, LVS, extraction, 3
 extraction, LEF, 2 of 2 items and 1 of 1 planted fault), and gave the row figures above. An
 earlier clean-clone run of 04e3de9, before the top cell took the blocks' widths from their GDS
 (doc/failures.md), took 1470 s and gave the same figures but for the whole macro's ratio (8.0005,
-8.0030, 8.0003 and 8.0005). Later commits change only README.md and doc/.
+8.0030, 8.0003 and 8.0005). A later clean-clone run of 60fc5df, whose changes since e96238e are
+to README.md and doc/ alone, ended with exit 0 in 1342 s (22.4 minutes) with the same verdicts;
+each of the 179 row values of signoff/coqdiv8.toml in its spec/values.csv, read against the tables above by a script, rounds
+to the figure printed there. Later commits change only README.md.
 
 signoff/pending lists three items. The planted fault restore_pair is no longer caught by
 divide_1g0, and the same patch is caught by fmax_margin (below). Design review R29 belongs to
